@@ -1,0 +1,227 @@
+"""Clocked operating points and the charge-holding fixtures of the ac and noise benches.
+
+The integrating capacitors, the CMFB sense capacitors and the OTA inputs hold
+their dc level by charge alone, so a plain operating point is meaningless
+there.  The loop is first clocked at the corner at xin = 0; the voltage across
+each of those capacitors at the end of a phase is then held in the small-signal
+decks by a 1 GH inductor in series with a dc source, which closes every loop at
+dc and leaves it open from a few hertz up.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+
+CLOCKS = 40
+OP_LIMIT_MV = 5.0
+INTEGRATORS = {
+    "first": ("xint1", "first_integrator", "y1p", "y1n"),
+    "second": ("xint2", "second_integrator", "y2p", "y2n"),
+}
+# end of each phase within the last whole clock period, phi1 first
+PHASE_END = {"phi1": (CLOCKS - 2) * 1e-6 + 0.49e-6, "phi2": (CLOCKS - 2) * 1e-6 + 0.99e-6}
+STATIC_CLOCK = {"phi1": "{vdd}", "phi2": "0"}
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing environment: {', '.join(missing)}")
+    return {name: Path(os.environ[name]) for name in names}
+
+
+def ota_ports():
+    text = Path("cells/ota.spice").read_text()
+    match = re.search(r"^\.subckt\s+ota\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise SystemExit("cells/ota.spice has no subckt ota")
+    return match.group(1).split()
+
+
+def ota_nets(integrator):
+    """The integrator level's nets on each OTA port."""
+    cell = INTEGRATORS[integrator][1]
+    ports = ota_ports()
+    for line in Path("cells", f"{cell}.spice").read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("x") and tokens[-1] == "ota":
+            nets = tokens[1:-1]
+            if len(nets) != len(ports):
+                raise SystemExit(f"the ota in {cell} has {len(nets)} nets for {len(ports)} ports")
+            return dict(zip(ports, nets)), tokens[0]
+    raise SystemExit(f"no ota instance in {cell}")
+
+
+def probe_level(integrator):
+    """The integrator with its OTA inputs and CMFB control split for loop breaks.
+
+    Only the OTA instance line changes: its inp, inn, cmc and cmg ports move to
+    new nets, which the deck joins back through 0 V sources.
+    """
+    cell = INTEGRATORS[integrator][1]
+    nets, instance = ota_nets(integrator)
+    ports = ota_ports()
+    text = Path("cells", f"{cell}.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0] == instance:
+            moved = [f"probe_{port}" if port in ("inp", "inn", "cmc", "cmg") else net
+                     for port, net in zip(ports, tokens[1:-1])]
+            line = " ".join([instance] + moved + ["ota"])
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    text = re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{cell}_probe", text, flags=re.M | re.I)
+    text = re.sub(rf"^(\.ends\s+){cell}\b", rf"\g<1>{cell}_probe", text, flags=re.M | re.I)
+    return text
+
+
+def probe_top(integrator):
+    cell = INTEGRATORS[integrator][1]
+    text = Path("cells/vesdm2.spice").read_text()
+    text = re.sub(rf"\b{cell}\s*$", f"{cell}_probe", text, flags=re.M)
+    text = re.sub(r"^(\.subckt\s+)vesdm2\b", r"\g<1>vesdm2_probe", text, flags=re.M | re.I)
+    text = re.sub(r"^(\.ends\s+)vesdm2\b", r"\g<1>vesdm2_probe", text, flags=re.M | re.I)
+    return text
+
+
+def node(integrator, net):
+    """The flattened name of an integrator net, seen from the deck."""
+    instance, _, outp, outn = INTEGRATORS[integrator]
+    nets, _ = ota_nets(integrator)
+    if net == "outp":
+        return f"xdut.{outp}"
+    if net == "outn":
+        return f"xdut.{outn}"
+    return f"xdut.{instance}.{nets[net]}"
+
+
+def held_capacitors(integrator, cmc=None):
+    """(name, plus node, minus node) of every capacitor held by charge alone."""
+    control = cmc or node(integrator, "cmc")
+    return [
+        (f"{integrator}_ci_p", node(integrator, "inn"), node(integrator, "outp")),
+        (f"{integrator}_ci_n", node(integrator, "inp"), node(integrator, "outn")),
+        (f"{integrator}_sense_p", node(integrator, "outp"), control),
+        (f"{integrator}_sense_n", node(integrator, "outn"), control),
+    ]
+
+
+def checked_nodes(integrator):
+    """OTA inputs and output common mode, compared between the clocked and held circuits."""
+    return {
+        f"{integrator}_inp": f"v({node(integrator, 'inp')})",
+        f"{integrator}_inn": f"v({node(integrator, 'inn')})",
+        f"{integrator}_out_cm": f"(v({node(integrator, 'outp')})+v({node(integrator, 'outn')}))/2",
+    }
+
+
+def run(folder, name, text, header, netlist):
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{text}.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=1800, env=dict(os.environ, ROOT=str(Path.cwd())))
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
+        raise SystemExit(f"ngspice failed on {deck}")
+    return log
+
+
+def bench_sources():
+    root = Path.cwd()
+    text = Path("benches/loop_bench.spice").read_text().replace("$ROOT", str(root))
+    return ".param xin=0\n" + text
+
+
+def clocked_values(env):
+    """Clock the loop at xin = 0 and read every held capacitor and checked node."""
+    folder = env["SIGNOFF_DIR"]
+    vectors = {}
+    for integrator in INTEGRATORS:
+        for name, plus, minus in held_capacitors(integrator):
+            vectors[name] = f"v({plus})-v({minus})"
+        vectors.update(checked_nodes(integrator))
+    names = list(vectors)
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in vectors.items())
+    text = (bench_sources()
+            + "vsupply supply 0 {vdd}\n"
+            + "vclk clksrc 0 pulse({vdd} 0 499.5n 1n 1n 499n 1u)\n"
+            + ".options method=gear reltol=1e-4\n"
+            + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            + f"tran 20n {CLOCKS - 1}u\n{lets}\n"
+            + f"wrdata clocked.txt {' '.join(names)}\n.endc\n")
+    run(folder, "clocked", text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    time, columns = measure.read_wrdata(folder / "clocked.txt", names)
+    columns = dict(zip(names, columns))
+    values = {}
+    for phase, moment in PHASE_END.items():
+        values[phase] = {name: float(np.interp(moment, time, columns[name]))
+                         for name in names}
+    return values
+
+
+def fixture_lines(values, probed=None):
+    """Inductor and source across each held capacitor; the probed integrator's
+    CMFB control is the split net on the capacitor side."""
+    lines = []
+    for integrator in INTEGRATORS:
+        cmc = None
+        if integrator == probed:
+            instance = INTEGRATORS[integrator][0]
+            cmc = f"xdut.{instance}.probe_cmc"
+        for name, plus, minus in held_capacitors(integrator, cmc):
+            lines.append(f"lhold_{name} {plus} hold_{name} 1e9")
+            lines.append(f"vhold_{name} hold_{name} {minus} dc {values[name]:.7f}")
+    return "\n".join(lines) + "\n"
+
+
+def probe_sources(integrator):
+    """0 V sources that join the split nets, and current sources into their gate
+    sides, all with no ac until the analysis sets one."""
+    instance = INTEGRATORS[integrator][0]
+    gate = f"xdut.{instance}.probe"
+    return (
+        f"vinj_inp {gate}_inp {node(integrator, 'inp')} dc 0 ac 0\n"
+        f"vinj_inn {gate}_inn {node(integrator, 'inn')} dc 0 ac 0\n"
+        f"vinj_cm {gate}_cmg {gate}_cmc dc 0 ac 0\n"
+        f"iinj_inp 0 {gate}_inp dc 0 ac 0\n"
+        f"iinj_inn 0 {gate}_inn dc 0 ac 0\n"
+        f"iinj_cm 0 {gate}_cmg dc 0 ac 0\n"
+    )
+
+
+def held_deck(integrator, phase, values, analysis):
+    """A deck of the whole modulator with static clocks, one integrator probed."""
+    return (bench_sources().replace("vesdm2\n", "vesdm2_probe\n")
+            + probe_level(integrator) + probe_top(integrator)
+            + "vsupply supply 0 {vdd}\n"
+            + f"vclk clksrc 0 dc {STATIC_CLOCK[phase]}\n"
+            + fixture_lines(values[phase], integrator)
+            + probe_sources(integrator)
+            + analysis)
+
+
+def op_error_mv(log, values, integrator):
+    """Largest distance between the held and clocked operating points, in mV."""
+    worst = 0.0
+    for name in checked_nodes(integrator):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise SystemExit(f"no operating point printed for {name}")
+        worst = max(worst, abs(float(match.group(1)) - values[name]) * 1e3)
+    return worst
+
+
+def op_print(integrator):
+    lines = [f"let {name} = {expression}" for name, expression in checked_nodes(integrator).items()]
+    lines += [f"print {name}" for name in checked_nodes(integrator)]
+    return "\n".join(lines) + "\n"

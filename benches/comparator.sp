@@ -1,0 +1,67 @@
+comparator decision time, offset and hysteresis at 1 MHz
+
+.param common=0.9 span=3m step=1m
+.param ramp_start=10.2u ramp_time=60u
+
+* supply and clock
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
+csupply vdd 0 1n
+vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclock clock_source clk 50
+
+xclock clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clock_generator
+
+* phase line loads from the gate charge of their switches
+cp1 p1 0 130f
+cp1b p1b 0 130f
+cp2 p2 0 130f
+cp2b p2b 0 130f
+cp1d p1d 0 70f
+cp1db p1db 0 70f
+
+* input steps of 1 mV, then the ramp up and down
+vinp inp_source 0 pwl(0 {common-step/2} 4.19u {common-step/2} 4.2u {common+step/2} 6.19u {common+step/2} 6.2u {common-step/2}
++ 8.19u {common-step/2} 8.2u {common-span/2} {ramp_start} {common-span/2} {ramp_start+ramp_time} {common+span/2}
++ {ramp_start+2*ramp_time} {common-span/2})
+vinn inn_source 0 pwl(0 {common+step/2} 4.19u {common+step/2} 4.2u {common-step/2} 6.19u {common-step/2} 6.2u {common+step/2}
++ 8.19u {common+step/2} 8.2u {common+span/2} {ramp_start} {common+span/2} {ramp_start+ramp_time} {common-span/2}
++ {ramp_start+2*ramp_time} {common+span/2})
+rinp inp_source inp 10k
+rinn inn_source inn 10k
+
+* integrating capacitor seen at each output of the second ota
+cinp inp 0 1p
+cinn inn 0 1p
+
+xcomp inp inn p1 q qb vdd 0 comparator
+
+* bit output and dac control
+cbit q 0 20f
+xbit q 0 0 vdd vdd bit_load sky130_fd_sc_hd__inv_1
+xdac q qb p2d p2db dp dpb dn dnb vdd 0 dac_control
+cdp dp 0 70f
+cdpb dpb 0 70f
+cdn dn 0 70f
+cdnb dnb 0 70f
+
+* the project's reltol of 1e-3 leaves node voltages about 1.6 mV loose, which is more
+* than the input step, so the decisions come out of solver error without this
+.option reltol=1e-4
+
+.save v(p1) v(q)
+.tran 20n 131u
+
+* decisions on +1 mV after -1 mV and back
+.meas tran decision_rise_s trig v(p1) val='vdd/2' rise=1 td=4.2u targ v(q) val='vdd/2' rise=1 td=4.2u
+.meas tran decision_fall_s trig v(p1) val='vdd/2' rise=1 td=6.2u targ v(q) val='vdd/2' fall=1 td=6.2u
+.meas tran decision_ns param='max(decision_rise_s, decision_fall_s)*1e9'
+
+* trip points on the ramp
+.meas tran trip_up_s when v(q)='vdd/2' rise=1 td=10.2u
+.meas tran trip_down_s when v(q)='vdd/2' fall=1 td=70.2u
+.meas tran trip_up_mv param='(-span + 2*span*(trip_up_s - ramp_start)/ramp_time)*1e3'
+.meas tran trip_down_mv param='(span - 2*span*(trip_down_s - ramp_start - ramp_time)/ramp_time)*1e3'
+.meas tran offset_mv param='(trip_up_mv + trip_down_mv)/2'
+.meas tran hysteresis_mv param='abs(trip_up_mv - trip_down_mv)'
+.end

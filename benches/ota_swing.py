@@ -1,0 +1,53 @@
+"""Incremental gain and usable swing of the first OTA in its clocked integrator.
+
+After the CMFB settles at y1 near 0, two large steps take the output to
++0.9 V differential, and it then walks down to -0.9 V in 25 mV steps
+(u = 0.875 FS against v = +1).  The OTA's differential input is read at the
+end of every phi2 of the walk.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+import ota_swing_post  # noqa: E402
+import stimulus  # noqa: E402
+
+SETTLE = 16
+JUMP = 2
+WALK = 72
+END = 10e-9
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR must be set")
+    decisions = [1 if k % 2 == 0 else -1 for k in range(SETTLE)] + [-1] * JUMP + [1] * WALK
+    inputs = [0.0] * SETTLE + [1.25] * JUMP + [0.875] * WALK
+    clocks = len(decisions)
+    text, starts = stimulus.sources(decisions, inputs, clocks)
+    body = (".include \"$ROOT/benches/integrator_bench.spice\"\n"
+            "vsupply supply 0 {vdd}\n" + text
+            + ".options method=gear reltol=1e-5 vntol=1e-8\n"
+            + ".control\nset wr_singlescale\nset wr_vecnames\nsave y1p y1n xint1.sump xint1.sumn\n"
+            + f"tran 20n {starts[clocks]:.9g}\n"
+            + "let vout = v(y1p)-v(y1n)\nlet vin = v(xint1.sumn)-v(xint1.sump)\n"
+            + "wrdata ramp.txt vout vin\n.endc\n")
+    stimulus.run(folder, "ramp", body)
+    time, (vout, vin) = measure.read_wrdata(Path(folder) / "ramp.txt", ["vout", "vin"])
+    moments = np.array(starts[SETTLE + JUMP:clocks + 1]) - END
+    samples = np.column_stack([moments, np.interp(moments, time, vout),
+                               np.interp(moments, time, vin)])
+    np.savetxt(Path(folder) / "swing.txt", samples, header="time vout vin", comments="")
+    ota_swing_post.main()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+"""Clock, decision and input waveforms for the integrator testbenches.
+
+Clock k holds phi1 over [k, k + 0.5) us and phi2 over [k + 0.5, k + 1) us.
+The decision q for clock k is set a quarter period in, before phi2d, and the
+input for clock k is set in the phi2 before it, while the input switch is open.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PERIOD = 1e-6
+EDGE = 1e-9
+FS = 0.4
+
+
+def clock(clocks, long_phase=None, factor=10):
+    """PWL points of the bench clock; phi2 of clock long_phase lasts factor times longer."""
+    points = [(0.0, "vdd")]
+    start = 0.0
+    for k in range(clocks):
+        low = start + PERIOD / 2
+        high = low + PERIOD / 2 * (factor if k == long_phase else 1)
+        points += [(low, "vdd"), (low + EDGE, "0"), (high, "0"), (high + EDGE, "vdd")]
+        start = high
+    return points, start
+
+
+def levels(values, offset, hold_time=None):
+    """PWL points that take values[k] from clock k's offset on (times from clock())."""
+    points = [(0.0, values[0])]
+    for k, value in enumerate(values[1:], start=1):
+        moment = (hold_time(k) if hold_time else k * PERIOD) + offset
+        points += [(moment, values[k - 1]), (moment + EDGE, value)]
+    return points
+
+
+def pwl(name, plus, points):
+    body = " ".join(f"{time:.12g} {value if isinstance(value, str) else f'{value:.9g}'}"
+                    for time, value in points)
+    body = body.replace(" vdd", " {vdd}")
+    if body.startswith("0 vdd"):
+        body = "0 {vdd}" + body[5:]
+    return f"{name} {plus} 0 pwl({body})\n"
+
+
+def sources(decisions, inputs, clocks, long_phase=None):
+    """Clock, q, qb and input sources for a sequence of decisions (+1, -1) and inputs in FS."""
+    points, end = clock(clocks, long_phase)
+    starts = [0.0]
+    for k in range(1, clocks + 1):
+        low = starts[-1] + PERIOD / 2
+        starts.append(low + PERIOD / 2 * (10 if k - 1 == long_phase else 1))
+    q = ["vdd" if v > 0 else "0" for v in decisions]
+    qb = ["0" if v > 0 else "vdd" for v in decisions]
+    inp = [0.9 + u * FS / 2 for u in inputs]
+    inn = [0.9 - u * FS / 2 for u in inputs]
+
+    def at_clock(k):
+        return starts[k]
+
+    text = pwl("vclk", "clksrc", points)
+    text += pwl("vq", "qsrc", levels(q, PERIOD / 4, at_clock))
+    text += pwl("vqb", "qbsrc", levels(qb, PERIOD / 4, at_clock))
+    text += pwl("vinpsrc", "vinpsrc", levels(inp, -PERIOD / 4, at_clock))
+    text += pwl("vinnsrc", "vinnsrc", levels(inn, -PERIOD / 4, at_clock))
+    return text, starts
+
+
+def run(folder, name, body):
+    """Run a deck that includes the corner header and the cells."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    folder = Path(folder)
+    body = body.replace("$ROOT", str(Path.cwd()))
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{body}.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=1800, env=dict(os.environ, ROOT=str(Path.cwd())))
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
+        raise SystemExit(f"ngspice failed on {deck}")
+    return log

@@ -1,0 +1,55 @@
+"""Windowed DC error and supply power of the loop_dc bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import measure
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None or not value.strip():
+        raise measure.MeasureError(f"{name} is not set")
+    return value
+
+
+def number(name):
+    value = environment(name)
+    try:
+        return float(value)
+    except ValueError:
+        raise measure.MeasureError(f"{name} = {value!r} is not a number") from None
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = number("SIGNOFF_VDD")
+    xin = number("SIGNOFF_XIN")
+
+    time, (clk, bit, current) = measure.read_wrdata(folder / "loop.txt",
+                                                    ["v(clk)", "v(bit)", "i(vsupply)"])
+    bits = measure.sample_bits(time, clk, bit, vdd)
+    if bits.size < measure.MIN_BITS:
+        raise measure.MeasureError(f"{bits.size} clock periods, the bench needs {measure.MIN_BITS}")
+    mean = measure.windowed_mean(bits)
+
+    # power window opens at the rising edge of the first windowed period
+    falling = measure.crossings(time, clk, vdd / 2, falling=True)
+    rising = measure.crossings(time, clk, vdd / 2, falling=False)
+    first_sample = falling[-measure.WINDOW]
+    before = rising[rising < first_sample]
+    if before.size == 0:
+        raise measure.MeasureError("no rising clock edge before the window")
+    power = measure.supply_power_uw(time, current, vdd, before[-1], time[-1])
+
+    print(f"error_pct = {measure.dc_error_pct(mean, xin):.6g}")
+    print(f"mean = {mean:.6g}")
+    print(f"power_uw = {power:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"loop_dc_post: {error}")

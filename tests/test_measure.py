@@ -1,0 +1,452 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 1e-6
+EDGE = 1e-9
+A0_DB = 66.0
+A0 = 10 ** (A0_DB / 20)
+
+
+def pulse_train(breakpoints, grid):
+    times, values = zip(*breakpoints)
+    return np.interp(grid, times, values)
+
+
+def clocked_bits(levels, vdd=1.8, seed=1):
+    """clk high in the first half of each period, bit driven from 10% to 90% of it."""
+    clk, bit = [(0.0, 0.0)], [(0.0, 0.0)]
+    for k, level in enumerate(levels):
+        start = k * PERIOD
+        clk += [(start + EDGE, vdd), (start + PERIOD / 2, vdd),
+                (start + PERIOD / 2 + EDGE, 0.0), (start + PERIOD, 0.0)]
+        bit += [(start + 0.1 * PERIOD, 0.0), (start + 0.1 * PERIOD + EDGE, level),
+                (start + 0.9 * PERIOD, level), (start + 0.9 * PERIOD + EDGE, 0.0)]
+    end = len(levels) * PERIOD
+    extra = np.random.default_rng(seed).uniform(0.0, end, 20 * len(levels))
+    grid = np.unique(np.concatenate([[t for t, _ in clk], [t for t, _ in bit], extra, [end]]))
+    return grid, pulse_train(clk, grid), pulse_train(bit, grid)
+
+
+def tanh_ota(saturation_pos, saturation_neg, samples=161, noise=0.0, seed=3):
+    """vout = -vs tanh(A vin / vs), with its own vs on each side."""
+    vout = np.linspace(-0.98 * saturation_neg, 0.98 * saturation_pos, samples)
+    saturation = np.where(vout > 0, saturation_pos, saturation_neg)
+    vin = -saturation / A0 * np.arctanh(vout / saturation)
+    vin += np.random.default_rng(seed).normal(0.0, noise, samples)
+    return vout, vin
+
+
+def tanh_swing(saturation, limit_db=54.0):
+    return saturation * math.sqrt(1 - 10 ** ((limit_db - A0_DB) / 20))
+
+
+def tanh_gain_db(saturation, span=0.5):
+    return A0_DB + 20 * math.log10((span / saturation) / math.atanh(span / saturation))
+
+
+# wrdata reader
+
+def test_read_transient():
+    time, (clk, current) = measure.read_wrdata(CASES / "tran.txt", ["v(clk)", "i(vsupply)"])
+    assert time.tolist() == [0.0, 1e-9, 2.5e-9]
+    assert clk.tolist() == [1.8, 0.9, 0.0]
+    assert current.tolist() == [-1.2e-5, -2.5e-5, -1.1e-5]
+
+
+def test_read_complex():
+    freq, (loop_gain,) = measure.read_wrdata(CASES / "ac.txt", ["lg"])
+    assert freq[1] == pytest.approx(3162.27766)
+    assert np.iscomplexobj(loop_gain)
+    assert loop_gain[0] == pytest.approx(0.999960523 - 0.00628293727j)
+
+
+def test_read_skips_generated_note():
+    _, (vout, vin) = measure.read_wrdata(CASES / "swing.txt", ["vout", "vin"])
+    assert vout.size == vin.size == 79
+
+
+@pytest.mark.parametrize("name, names, message", [
+    ("missing.txt", ["v(clk)"], "cannot read"),
+    ("tran.txt", ["v(clock)"], "no vector"),
+    ("tran.txt", ["time"], "no vector"),
+    ("bad_short_row.txt", ["v(clk)"], "fields"),
+    ("bad_text.txt", ["v(clk)"], "not a number"),
+    ("bad_nan.txt", ["v(clk)"], "nan"),
+    ("bad_empty.txt", ["v(clk)"], "empty"),
+])
+def test_read_rejects(name, names, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.read_wrdata(CASES / name, names)
+
+
+# bit sampling and window
+
+def test_window_weights():
+    weights = measure.window_weights()
+    assert weights.size == 224
+    assert weights[:3].tolist() == [1, 2, 3]
+    assert weights[110:114].tolist() == [111, 112, 112, 111]
+    assert weights[-1] == 1
+    assert weights.sum() == 112 * 113
+
+
+def test_sample_bits_at_falling_edge():
+    pattern = [1, 1, 1, 0] * 8
+    time, clk, bit = clocked_bits([1.8 * b for b in pattern])
+    bits = measure.sample_bits(time, clk, bit, 1.8)
+
+    # the bit returns to zero around each rising edge, so a rising-edge sampler reads all -1
+    assert bits.tolist() == [1 if b else -1 for b in pattern]
+    assert bits.mean() == 0.5
+
+
+def test_sample_bits_threshold_at_half_vdd():
+    time, clk, bit = clocked_bits([1.6 * 0.81, 1.6 * 0.19, 1.6, 0.0], vdd=1.6)
+    assert measure.sample_bits(time, clk, bit, 1.6).tolist() == [1, -1, 1, -1]
+
+
+@pytest.mark.parametrize("fraction", [0.5, 0.21, 0.79])
+def test_sample_bits_garbled(fraction):
+    time, clk, bit = clocked_bits([1.8, 0.0, 1.8 * fraction, 1.8])
+    with pytest.raises(MeasureError, match="garbled"):
+        measure.sample_bits(time, clk, bit, 1.8)
+
+
+def test_windowed_mean_uses_last_224_with_triangle():
+    start = [-1] * 32
+    assert measure.windowed_mean(start + [1] * 224) == 1.0
+    assert measure.windowed_mean(start + [-1] * 224) == -1.0
+    assert measure.windowed_mean(start + [1, -1] * 112) == 0.0
+
+    last_low = [1] * 255 + [-1]
+    assert measure.windowed_mean(last_low) == pytest.approx(1 - 2 / 12656)
+    centre_low = [1] * 256
+    centre_low[-113] = -1
+    assert measure.windowed_mean(centre_low) == pytest.approx(1 - 2 * 112 / 12656)
+
+
+def test_windowed_mean_rejects():
+    with pytest.raises(MeasureError, match="256"):
+        measure.windowed_mean([1] * 255)
+    with pytest.raises(MeasureError, match="[+]1 or -1"):
+        measure.windowed_mean([1] * 255 + [0])
+
+
+def test_dc_error_pct():
+    assert measure.dc_error_pct(0.49, 0.5) == pytest.approx(1.0)
+    assert measure.dc_error_pct(-0.5, 0.5) == pytest.approx(100.0)
+    assert measure.dc_error_pct(0.0, -0.02) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        measure.dc_error_pct(float("nan"), 0.0)
+
+
+# supply power
+
+def test_supply_power_spike_on_uneven_points():
+    time = np.array([0, 0.3, 1.0, 1.2, 1.25, 1.3, 2.0, 3.7, 4.0]) * 1e-6
+    current = np.full(time.size, -100e-6)
+    current[4] = -1.1e-3
+
+    # 100 uA plus 50 pC over 3 us
+    power = measure.supply_power_uw(time, current, 1.8, 0.5e-6, 3.5e-6)
+    assert power == pytest.approx(1.8 * (100 + 50e-12 / 3e-6 * 1e6))
+
+
+def test_supply_power_window_cuts_a_ramp():
+    time = np.array([0.0, 1.0, 2.0, 4.0, 5.0]) * 1e-6
+    current = np.array([-100, -100, -100, -300, -300]) * 1e-6
+
+    # 1 us at 100 uA, then 150 uA mean over the first half of the ramp
+    power = measure.supply_power_uw(time, current, 2.0, 1.0e-6, 3.0e-6)
+    assert power == pytest.approx(2.0 * 125.0)
+
+
+@pytest.mark.parametrize("current, start, stop, message", [
+    (+100e-6, 1e-6, 2e-6, "not positive"),
+    (-100e-6, 2e-6, 2e-6, "empty"),
+    (-100e-6, 2e-6, 1e-6, "empty"),
+    (-100e-6, 1e-6, 6e-6, "outside"),
+])
+def test_supply_power_rejects(current, start, stop, message):
+    time = np.linspace(0, 5e-6, 11)
+    with pytest.raises(MeasureError, match=message):
+        measure.supply_power_uw(time, np.full(11, current), 1.8, start, stop)
+
+
+# loop gain
+
+FREQ = np.logspace(1, 9, 321)
+
+
+def poles(dc_gain, *frequencies):
+    loop_gain = np.full(FREQ.size, dc_gain, dtype=complex)
+    for pole in frequencies:
+        loop_gain /= 1 + 1j * FREQ / pole
+    return loop_gain
+
+
+def test_phase_margin_single_pole():
+    pm, unity = measure.phase_margin(FREQ, poles(1000.0, 1e3))
+    expected_unity = 1e3 * math.sqrt(1000.0 ** 2 - 1)
+    assert unity == pytest.approx(expected_unity, rel=1e-3)
+    assert pm == pytest.approx(180 - math.degrees(math.atan(expected_unity / 1e3)), abs=0.05)
+
+
+def test_phase_margin_two_poles():
+    a0, p1, p2 = 1000.0, 1e3, 1e6
+    # |T| = 1 is a quadratic in f squared
+    b = 1 / p1 ** 2 + 1 / p2 ** 2
+    square = (-b + math.sqrt(b * b - 4 * (1 - a0 ** 2) / (p1 * p2) ** 2)) / (2 / (p1 * p2) ** 2)
+    expected_unity = math.sqrt(square)
+    expected_pm = 180 - math.degrees(math.atan(expected_unity / p1)
+                                     + math.atan(expected_unity / p2))
+    assert 51 < expected_pm < 53
+
+    pm, unity = measure.phase_margin(FREQ, poles(a0, p1, p2))
+    assert unity == pytest.approx(expected_unity, rel=1e-3)
+    assert pm == pytest.approx(expected_pm, abs=0.1)
+
+
+def test_phase_margin_beyond_minus_180():
+    loop_gain = poles(1000.0, 1e3, 3e5, 3e5)
+    pm, unity = measure.phase_margin(FREQ, loop_gain)
+
+    # reference from a fine grid around the crossing
+    fine = np.linspace(unity * 0.9, unity * 1.1, 200001)
+    magnitude = 1000.0 / np.abs((1 + 1j * fine / 1e3) * (1 + 1j * fine / 3e5) ** 2)
+    crossing = fine[np.argmin(np.abs(magnitude - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / 1e3) + 2 * math.atan(crossing / 3e5))
+    assert expected < -10
+    assert unity == pytest.approx(crossing, rel=2e-3)
+    assert pm == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_margin_rejects():
+    with pytest.raises(MeasureError, match="positive"):
+        measure.phase_margin(FREQ, -poles(1000.0, 1e3, 1e6))
+    with pytest.raises(MeasureError, match="below 1"):
+        measure.phase_margin(FREQ, poles(0.5, 1e3))
+    with pytest.raises(MeasureError, match="never"):
+        measure.phase_margin(FREQ[:100], poles(1000.0, 1e3)[:100])
+
+
+def test_dc_gain_db():
+    freq = np.logspace(0.05, 6.05, 61)
+    gain = 1000.0 / (1 + 1j * freq / 1e3)
+    assert measure.dc_gain_db(freq, gain) == pytest.approx(60 - 10 * math.log10(1.01), abs=0.01)
+    assert measure.dc_gain_db(freq, gain, at=1e4) == pytest.approx(60 - 10 * math.log10(101),
+                                                                    abs=0.05)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.dc_gain_db(freq[30:], gain[30:])
+    with pytest.raises(MeasureError, match="outside"):
+        measure.dc_gain_db(freq, gain, at=2e6)
+
+
+# worst case and settling
+
+@pytest.mark.parametrize("figures", [{"tt": 1.5, "ss_cold": -2.0, "ff_hot": 3.0},
+                                     {"ff_hot": 3.0, "ss_cold": -2.0, "tt": 1.5}])
+def test_worst_either_order(figures):
+    assert measure.worst(figures, "min") == ("ss_cold", -2.0)
+    assert measure.worst(figures, "max") == ("ff_hot", 3.0)
+
+
+@pytest.mark.parametrize("figures, kind", [({}, "min"), ({"tt": float("nan"), "ss": 1.0}, "max"),
+                                           ({"tt": 1.0, "ss": float("inf")}, "min"),
+                                           ({"tt": 1.0}, "mean")])
+def test_worst_rejects(figures, kind):
+    with pytest.raises(MeasureError):
+        measure.worst(figures, kind)
+
+
+def test_settling_error_pct():
+    assert measure.settling_error_pct(0.2, 0.7, 0.8) == pytest.approx(100 * 0.1 / 0.6)
+    assert measure.settling_error_pct(1.0, 0.0005, 0.0) == pytest.approx(0.05)
+    assert measure.settling_error_pct(0.0, 1.001, 1.0) == pytest.approx(0.1)
+    with pytest.raises(MeasureError, match="zero step"):
+        measure.settling_error_pct(0.3, 0.31, 0.3)
+
+
+# ota swing
+
+def test_swing_tanh():
+    gain_db, swing_v = measure.swing_figures(*tanh_ota(0.8, 0.8))
+    assert gain_db == pytest.approx(tanh_gain_db(0.8), abs=0.02)
+    assert swing_v == pytest.approx(tanh_swing(0.8), abs=0.003)
+
+
+def test_swing_limit():
+    _, swing_v = measure.swing_figures(*tanh_ota(0.8, 0.8), limit_db=60.0)
+    assert swing_v == pytest.approx(tanh_swing(0.8, 60.0), abs=0.003)
+
+
+@pytest.mark.parametrize("positive, negative", [(0.8, 0.65), (0.65, 0.8)])
+def test_swing_takes_smaller_side(positive, negative):
+    _, swing_v = measure.swing_figures(*tanh_ota(positive, negative))
+    assert swing_v == pytest.approx(tanh_swing(0.65), abs=0.003)
+
+
+def test_swing_any_order():
+    vout, vin = tanh_ota(0.8, 0.7, samples=121)
+    order = np.random.default_rng(5).permutation(vout.size)
+    assert measure.swing_figures(vout[order], vin[order]) == measure.swing_figures(vout, vin)
+    assert measure.swing_figures(vout[::-1], vin[::-1]) == measure.swing_figures(vout, vin)
+
+
+@pytest.mark.parametrize("samples", [81, 321, 641])
+def test_swing_with_noise(samples):
+    for seed in range(5):
+        vout, vin = tanh_ota(0.8, 0.8, samples, noise=5e-6, seed=seed)
+        gain_db, swing_v = measure.swing_figures(vout, vin)
+        assert gain_db == pytest.approx(tanh_gain_db(0.8), abs=0.25)
+        assert swing_v == pytest.approx(tanh_swing(0.8), abs=0.02)
+
+
+def test_swing_rejects():
+    vout, vin = tanh_ota(0.8, 0.8)
+    inside = np.abs(vout) < 0.45
+    with pytest.raises(MeasureError, match="cover"):
+        measure.swing_figures(vout[inside], vin[inside])
+    short = vout < 0.6
+    with pytest.raises(MeasureError, match="positive end"):
+        measure.swing_figures(vout[short], vin[short])
+    vin[40] = np.nan
+    with pytest.raises(MeasureError):
+        measure.swing_figures(vout, vin)
+
+
+# post scripts
+
+def run_post(script, folder, **variables):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(folder), **variables)
+    return subprocess.run([sys.executable, f"scripts/{script}"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def printed(result):
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, line
+        figures[match[1]] = float(match[2])
+    return figures
+
+
+def with_case(tmp_path, case, name):
+    shutil.copy(CASES / case, tmp_path / name)
+    return tmp_path
+
+
+def test_loop_dc_post(tmp_path):
+    result = run_post("loop_dc_post.py", with_case(tmp_path, "loop.txt", "loop.txt"),
+                      SIGNOFF_VDD="1.8", SIGNOFF_XIN="0.4")
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+
+    # the pattern's mean is 3/7, and the supply draws 105 uA from period 33 on
+    assert figures["mean"] == pytest.approx(3 / 7, abs=1e-5)
+    assert figures["error_pct"] == pytest.approx(100 * (3 / 7 - 0.4), abs=1e-4)
+    assert figures["power_uw"] == pytest.approx(1.8 * 105, abs=0.01)
+
+
+@pytest.mark.parametrize("case, variables, message", [
+    ("loop.txt", {"SIGNOFF_VDD": "1.8"}, "SIGNOFF_XIN"),
+    ("loop.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "half"}, "SIGNOFF_XIN"),
+    ("loop.txt", {"SIGNOFF_XIN": "0"}, "SIGNOFF_VDD"),
+    (None, {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "cannot read"),
+    ("loop_short.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "256"),
+    ("loop_garbled.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "garbled"),
+])
+def test_loop_dc_post_fails(tmp_path, case, variables, message):
+    if case:
+        with_case(tmp_path, case, "loop.txt")
+    result = run_post("loop_dc_post.py", tmp_path, **variables)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "error_pct" not in result.stdout
+
+
+def test_loop_dc_post_unparsed_line(tmp_path):
+    text = (CASES / "loop.txt").read_text()
+    (tmp_path / "loop.txt").write_text(text + "2.6e-04 0 ** -1e-4\n")
+    result = run_post("loop_dc_post.py", tmp_path, SIGNOFF_VDD="1.8", SIGNOFF_XIN="0")
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_ota_swing_post(tmp_path):
+    result = run_post("ota_swing_post.py", with_case(tmp_path, "swing.txt", "swing.txt"))
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert figures["gain_db"] == pytest.approx(tanh_gain_db(0.8), abs=0.1)
+    assert figures["swing_v"] == pytest.approx(tanh_swing(0.8), abs=0.01)
+
+
+def test_ota_swing_post_narrow_fails_after_printing(tmp_path):
+    result = run_post("ota_swing_post.py", with_case(tmp_path, "swing_narrow.txt", "swing.txt"))
+    assert result.returncode != 0
+    figures = printed(result)
+    assert figures["swing_v"] == pytest.approx(tanh_swing(0.6), abs=0.01)
+    assert "below 0.55" in result.stderr
+
+
+def test_ota_swing_post_missing_file(tmp_path):
+    result = run_post("ota_swing_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert result.stdout == ""
+
+
+def injections(gain, source, load):
+    """Voltage and current return ratios of a loop broken between a source
+    impedance and a load, with the true loop gain."""
+    voltage = gain + source / load
+    current = (gain + 1) * load / source
+    return voltage, current, gain * load / (source + load)
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    freq = np.logspace(2, 9, 50)
+    s = 2j * np.pi * freq
+    gain = 2000.0 / (1 + s / (2 * np.pi * 3e4))
+    source = 1 / (s * 6e-12)
+    load = 1 / (s * 2e-12)
+    voltage, current, true = injections(gain, source, load)
+    assert np.allclose(measure.double_injection(voltage, current), true, rtol=1e-9)
+    # the voltage injection alone levels off at source/load = 1/3 up high
+    assert abs(voltage[-1]) == pytest.approx(1 / 3, rel=0.05)
+    assert abs(true[-1]) < 0.05
+
+
+def test_double_injection_with_an_ideal_break_is_the_voltage_ratio():
+    voltage = np.array([100.0 + 0j, 3.0 - 2.0j])
+    assert np.allclose(measure.double_injection(voltage, np.full(2, 1e12)), voltage, rtol=1e-9)
+
+
+def test_double_injection_catches_a_current_of_the_wrong_sign():
+    voltage, current, true = injections(np.array([50.0 + 0j]), np.array([1.0 + 0j]),
+                                        np.array([1.0 + 0j]))
+    assert not np.allclose(measure.double_injection(voltage, -current), true, rtol=0.1)
+
+
+def test_double_injection_rejects_unequal_sweeps():
+    with pytest.raises(MeasureError):
+        measure.double_injection(np.ones(3), np.ones(2))
+    with pytest.raises(MeasureError):
+        measure.double_injection(np.array([np.nan]), np.array([1.0]))
