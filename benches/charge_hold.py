@@ -142,6 +142,46 @@ def bench_sources():
     return ".param xin=0\n" + text
 
 
+def internal_nets(cell):
+    """Nets of a cell's subcircuit other than its ports and the supplies."""
+    text = Path("cells", f"{cell}.spice").read_text()
+    ports = set(subckt_ports(text, cell))
+    nets = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0].lower() not in "xc" or tokens[0].startswith("*"):
+            continue
+        if tokens[0][0].lower() == "c":
+            nodes = tokens[1:3]
+        else:
+            nodes = [token for token in tokens[1:-1] if "=" not in token]
+            nodes = [node for node in nodes if not node.startswith("sky130_fd_pr__")]
+            if tokens[-1].startswith("sky130") or "=" in tokens[-1]:
+                nodes = [token for token in tokens[1:] if "=" not in token
+                         and not token.startswith("sky130_fd_pr__")]
+        for node in nodes:
+            if node not in ports and node not in ("0", "vss", "vdd") and node not in nets:
+                nets.append(node)
+    return nets
+
+
+def subckt_ports(text, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise SystemExit(f"no subckt {cell}")
+    return match.group(1).split()
+
+
+def held_nodes():
+    """The analog nets whose clocked values seed the held operating point."""
+    nodes = [f"xdut.{net}" for net in internal_nets("vesdm2")]
+    for integrator, (instance, cell, _, _) in INTEGRATORS.items():
+        nodes += [f"xdut.{instance}.{net}" for net in internal_nets(cell)]
+        ota = ota_nets(integrator)[1]
+        nodes += [f"xdut.{instance}.{ota}.{net}" for net in internal_nets("ota")]
+    return nodes
+
+
 def clocked_values(env):
     """Clock the loop at xin = 0 and read every held capacitor and checked node."""
     folder = env["SIGNOFF_DIR"]
@@ -155,10 +195,11 @@ def clocked_values(env):
     text = (bench_sources()
             + "vsupply supply 0 {vdd}\n"
             + "vclk clksrc 0 pulse({vdd} 0 499.5n 1n 1n 499n 1u)\n"
-            + ".options method=gear reltol=1e-4\n"
+            + ".options method=gear reltol=1e-4 klu chgtol=1e-13\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + f"tran 20n {CLOCKS - 1}u\n{lets}\n"
-            + f"wrdata clocked.txt {' '.join(names)}\n.endc\n")
+            + f"wrdata clocked.txt {' '.join(names)}\n"
+            + f"wrdata nodes.txt {' '.join(f'v({node})' for node in held_nodes())}\n.endc\n")
     run(folder, "clocked", text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     time, columns = measure.read_wrdata(folder / "clocked.txt", names)
     columns = dict(zip(names, columns))
@@ -166,6 +207,11 @@ def clocked_values(env):
     for phase, moment in PHASE_END.items():
         values[phase] = {name: float(np.interp(moment, time, columns[name]))
                          for name in names}
+    nodes = held_nodes()
+    time, columns = measure.read_wrdata(folder / "nodes.txt", [f"v({node})" for node in nodes])
+    for phase, moment in PHASE_END.items():
+        values[phase]["nodes"] = {node: float(np.interp(moment, time, column))
+                                  for node, column in zip(nodes, columns)}
     return values
 
 
@@ -182,6 +228,21 @@ def fixture_lines(values, probed=None):
             lines.append(f"lhold_{name} {plus} hold_{name} 1e9")
             lines.append(f"vhold_{name} hold_{name} {minus} dc {values[name]:.7f}")
     return "\n".join(lines) + "\n"
+
+
+def nodeset_lines(nodes, probed):
+    """Seed the held operating point with the clocked one, which keeps the
+    solver out of a false state (inputs and outputs near vdd) at ss_cold."""
+    instance = INTEGRATORS[probed][0]
+    nets, _ = ota_nets(probed)
+    seeds = dict(nodes)
+    control = seeds.pop(f"xdut.{instance}.{nets['cmc']}")
+    seeds.pop(f"xdut.{instance}.{nets['cmg']}", None)
+    seeds[f"xdut.{instance}.probe_cmc"] = control
+    seeds[f"xdut.{instance}.probe_cmg"] = control
+    for port in ("inp", "inn"):
+        seeds[f"xdut.{instance}.probe_{port}"] = nodes[f"xdut.{instance}.{nets[port]}"]
+    return "".join(f".nodeset v({node})={value:.6f}\n" for node, value in seeds.items())
 
 
 def probe_sources(integrator):
@@ -206,6 +267,7 @@ def held_deck(integrator, phase, values, analysis):
             + "vsupply supply 0 {vdd}\n"
             + f"vclk clksrc 0 dc {STATIC_CLOCK[phase]}\n"
             + fixture_lines(values[phase], integrator)
+            + nodeset_lines(values[phase]["nodes"], integrator)
             + probe_sources(integrator)
             + analysis)
 

@@ -1,7 +1,6 @@
-* testbench around the first integrator, loaded by the second
+* testbench around the first integrator, loaded by the sampling network of the second
 * the deck adds vsupply (supply), vclk (clksrc), vq and vqb (qsrc, qbsrc), vinpsrc and vinnsrc
 .include "$ROOT/cells/first_integrator.spice"
-.include "$ROOT/cells/second_integrator.spice"
 
 rsupply supply vdd 0.1
 cdecouple vdd 0 1n
@@ -25,7 +24,12 @@ xclock clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clock_generator
 xbias ibias ib1 ib2 vdd 0 bias
 xdac q qb p2d p2db dp dpb dn dnb vdd 0 dac_control
 xint1 vinp vinn y1p y1n vrefp vrefn vcm vcmi ib1 p1 p1b p1d p1db p2 p2b dp dpb dn dnb vdd 0 first_integrator
-xint2 y1p y1n y2p y2n vrefp vrefn vcm vcmi ib2 p1 p1b p1d p1db p2 p2b dp dpb dn dnb vdd 0 second_integrator
 
-* comparator input load on the second integrator
-xcomp y2p y2n p1 bit bitb vdd 0 comparator
+* the second integrator's input switches and sampling capacitors load y1 in phi1;
+* its OTA never touches y1 and is left out
+xloadinp y1p loadfarp p1d p1db vdd 0 transmission_gate_small
+xloadinn y1n loadfarn p1d p1db vdd 0 transmission_gate_small
+xloadcsp loadnearp loadfarp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xloadcsn loadnearn loadfarn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xloadgndp loadnearp vcmi p1 p1b vdd 0 transmission_gate_small
+xloadgndn loadnearn vcmi p1 p1b vdd 0 transmission_gate_small

@@ -15,6 +15,9 @@ import charge_hold as hold  # noqa: E402
 import measure  # noqa: E402
 
 SWEEP = "ac dec 20 100 2g\n"
+# below this the cm loop is shunted by the off-state leakage of the cmfb switches at
+# the hot corners, which the refresh in every clock period overrides
+CM_FROM = 10e3
 INJECTIONS = {
     "differential_voltage": "alter vinj_inp acmag=0.5\nalter vinj_inn acmag=-0.5\n",
     "differential_current": ("alter vinj_inp acmag=0\nalter vinj_inn acmag=0\n"
@@ -71,11 +74,16 @@ def main():
                                   analysis(integrator).replace("{phase}", phase))
             log = hold.run(folder, network, text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
             op_errors[network] = hold.op_error_mv(log, values[phase], integrator)
+            if op_errors[network] > hold.OP_LIMIT_MV:
+                print(f"op_error_mv = {op_errors[network]:.3f}")
+                print(f"the held operating point of {network} is {op_errors[network]:.2f} mV "
+                      "from the clocked one", file=sys.stderr)
+                return 1
             freq, loop, gain = loop_gain(folder, network, "differential")
             gains[network] = measure.dc_gain_db(freq, gain, at=100.0)
             differential[network], _ = measure.phase_margin(freq, loop)
             freq, loop, _ = loop_gain(folder, network, "common")
-            common[network], _ = measure.phase_margin(freq, loop)
+            common[network], _ = measure.phase_margin(freq[freq >= CM_FROM], loop[freq >= CM_FROM])
 
     for network in gains:
         print(f"gain_{network}_db = {gains[network]:.3f}")

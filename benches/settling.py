@@ -1,9 +1,11 @@
 """Settling of the first integrator for the largest step the loop makes.
 
 With u = -0.5 FS and v = +1 the integrator takes 1.5 FS, a 0.75 FS output
-step, and the loop does so from |y1| near 1.25 FS.  Both directions are run,
-each once with the normal phase and once with the stepping phi2 ten times
-longer; the larger end-of-phase error is printed.
+step, and the loop does so from |y1| near 1.25 FS.  Both directions are run
+with the stepping phi2 ten times longer than normal.  Up to the normal end of
+that phase the run is the same as one with the normal clock, so the value
+there is compared with the one at the end of the long phase; the larger error
+is printed.
 """
 
 import os
@@ -17,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
-SETTLE = 16
+SETTLE = 12
 CHARGE = 5
 END = 10e-9
 
@@ -32,23 +34,23 @@ def sequence(direction):
     return decisions, inputs
 
 
-def simulate(folder, direction, long_phase):
+def simulate(folder, direction):
     decisions, inputs = sequence(direction)
     clocks = len(decisions)
-    text, starts = stimulus.sources(decisions, inputs, clocks,
-                                    clocks - 1 if long_phase else None)
-    stop = starts[clocks]
-    name = f"step_{'down' if direction > 0 else 'up'}_{'long' if long_phase else 'normal'}"
+    text, starts = stimulus.sources(decisions, inputs, clocks, long_phase=clocks - 1)
+    step_start = starts[clocks - 1] + stimulus.PERIOD / 2
+    name = f"step_{'down' if direction > 0 else 'up'}"
     body = (".include \"$ROOT/benches/integrator_bench.spice\"\n"
             "vsupply supply 0 {vdd}\n" + text
-            + ".options method=gear reltol=1e-5 vntol=1e-8\n"
+            + ".options method=gear reltol=1e-4 vntol=1e-8 klu\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\nsave y1p y1n\n"
-            + f"tran 20n {stop:.9g}\nlet y = v(y1p)-v(y1n)\nwrdata {name}.txt y\n.endc\n")
+            + f"tran 20n {starts[clocks]:.9g}\nlet y = v(y1p)-v(y1n)\nwrdata {name}.txt y\n.endc\n")
     stimulus.run(folder, name, body)
     time, (y,) = measure.read_wrdata(Path(folder) / f"{name}.txt", ["y"])
     before = float(np.interp(starts[clocks - 1] - END, time, y))
-    end = float(np.interp(stop - END, time, y))
-    return before, end
+    end = float(np.interp(step_start + stimulus.PERIOD / 2 - END, time, y))
+    end_long = float(np.interp(starts[clocks] - END, time, y))
+    return before, end, end_long
 
 
 def main():
@@ -57,12 +59,11 @@ def main():
         raise SystemExit("SIGNOFF_DIR must be set")
     errors = {}
     for direction, label in ((1, "down"), (-1, "up")):
-        before, end = simulate(folder, direction, long_phase=False)
-        before_long, end_long = simulate(folder, direction, long_phase=True)
+        before, end, end_long = simulate(folder, direction)
         errors[label] = measure.settling_error_pct(before, end, end_long)
-        print(f"step_{label}_v = {end_long - before_long:.5f}")
-        print(f"error_{label}_pct = {errors[label]:.4f}")
-    print(f"error_pct = {measure.worst(errors, 'max')[1]:.4f}")
+        print(f"step_{label}_v = {end_long - before:.5f}")
+        print(f"error_{label}_pct = {errors[label]:.3e}")
+    print(f"error_pct = {measure.worst(errors, 'max')[1]:.3e}")
     return 0
 
 

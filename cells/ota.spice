@@ -33,11 +33,11 @@ xm6a outn vcasp topa vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=10 as=27.84 ad=
 xm6b outp vcasp topb vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=10 as=27.84 ad=27.84 ps=197.8 pd=197.8
 
 * output sources, eight units a side (gm/id 12.5 at l 2, table tt)
-* five units take cmg and three take cmref, which halves the cm loop bandwidth and the load on cmc
-xm7a topa cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=5 as=6.96 ad=6.96 ps=50.9 pd=50.9
-xm7b topb cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=5 as=6.96 ad=6.96 ps=50.9 pd=50.9
-xm8a topa cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=2 nf=3 as=4.176 ad=4.176 ps=30.54 pd=30.54
-xm8b topb cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=2 nf=3 as=4.176 ad=4.176 ps=30.54 pd=30.54
+* four units take cmg and four take cmref, which lowers the cm loop bandwidth and the load on cmc
+xm7a topa cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=2 nf=4 as=5.568 ad=5.568 ps=40.72 pd=40.72
+xm7b topb cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=2 nf=4 as=5.568 ad=5.568 ps=40.72 pd=40.72
+xm8a topa cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=2 nf=4 as=5.568 ad=5.568 ps=40.72 pd=40.72
+xm8b topb cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=2 nf=4 as=5.568 ad=5.568 ps=40.72 pd=40.72
 
 * cascode bias
 * each stack is a cascode replica over a long device in triode that sets the source drain voltage
@@ -59,11 +59,15 @@ xmrep2 sinkrx vcasn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 as=0.1218 ad=
 xmrep3 cmref vcasp topr vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 as=2.784 ad=2.784 ps=19.78 pd=19.78
 xmrep4 topr cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=2 as=1.392 ad=1.392 ps=10.18 pd=10.18
 
-* sense and refresh capacitors, about 242 fF and 98 fF
-xcsensep cmc outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcsensen cmc outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* sense and refresh capacitors, about 167 fF and 98 fF
+* the small sense caps divide the cm return against the cmg gate load, for phase margin at ss_hot
+xcsensep cmc outp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcsensen cmc outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xcrefreshp refreshcp refreshop sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcrefreshn refreshcn refreshon sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* 0.5 pF on the control net divides the cm return further, for cm phase margin in the hold phase
+xccontrol cmc vdd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * refresh switches, minimum lvt transmission gates
 xmsref1pn refreshop p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -1,0 +1,104 @@
+# vesdm2
+
+vesdm2 is a second-order, single-bit switched-capacitor delta-sigma modulator
+on SKY130 for the housekeeping channels of a spaceborne fluxgate-magnetometer
+front end. It converts a differential input of up to ±0.4 V around 0.9 V into
+a bitstream at 1 MHz, for 74 dB SNDR in a 1.95 kHz band (OSR 256), from 1.6 to
+2.0 V and from -55 to 125 C. Both integrators are built around a fully
+differential recycling folded-cascode OTA with switched-capacitor CMFB. The
+clock, the references and a 10 µA bias current come from outside.
+
+This is the first cut: every block is a transistor-level schematic, the loop
+converts at every corner, and nothing is drawn yet.
+
+```
+            vinp,vinn      y1p,y1n            y2p,y2n
+   u ──10k──► first ──────► second ──────► comparator ──► bit
+              integrator    integrator     (StrongARM, SR latch)
+              Cs1/Ci1       Cs2/Ci2              │
+              2/4 pF        0.5/1 pF             │ q, qb
+                 ▲             ▲                 ▼
+                 └── DAC switches (vrefp, vrefn) ◄── dac_control ◄── p2d
+   clk ──► clock_generator ── p1 p1d p2 p2d (and complements) to every switch
+   ibias ──► bias ── ib1, ib2 (5 µA each) to the two OTAs
+```
+
+## Results
+
+Every figure comes from the transistor-level schematic (no layout is
+extracted yet) and names the run that made it; the runs are listed below the
+table. Rows marked pending stand in `signoff/pending` with their reason.
+
+RESULTS_TABLE
+
+RUNS_LIST
+
+## Setting up
+
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), GNU
+make, Python 3 with `venv`, and `signoff`, the sign-off command that judges
+every row of the specification. Only a `SIGNOFF PASS` verdict is signed off;
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+Both targets below install what they need into `build/venv` (numpy, scipy,
+gdstk, matplotlib and pytest at the versions in `requirements.txt`).
+
+| Command | What it does |
+|---|---|
+| `make loop` | the main job: the whole loop at tt for 256 clocks with a DC input of 0.5 FS, printing the windowed bitstream mean, its error and the supply power |
+| `make test` | the tests of the measurement code |
+
+Other targets: `make tables` writes the gm/ID and gate-delay tables to
+`build/tables/`, and `make signoff` runs the whole sign-off, as CI does in
+`.ci/run`.
+
+## Blocks
+
+| Cell | File | Ports |
+|---|---|---|
+| ota | `cells/ota.spice` | inp inn outp outn vcm ib cmc cmg p1 p1b p2 p2b vdd vss |
+| comparator | `cells/comparator.spice` | inp inn clk q qb vdd vss |
+| clock_generator | `cells/clock_generator.spice` | clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
+| transmission_gate_large, transmission_gate_small | `cells/transmission_gate_*.spice` | a b en enb vdd vss |
+| dac_control | `cells/dac_control.spice` | q qb p2d p2db dp dpb dn dnb vdd vss |
+| bias | `cells/bias.spice` | ibias ib1 ib2 vdd vss |
+
+The OTA brings out both sides of its CMFB control net: cmc is the common plate
+of the sense capacitors and cmg the gates that the CMFB drives. The integrator
+joins them, and the stability testbench breaks the common-mode loop between
+them. The two levels above the cells, `cells/first_integrator.spice` and
+`cells/second_integrator.spice`, and the top level `cells/vesdm2.spice`, are
+included by the testbenches.
+
+## Testbenches
+
+| Bench | File | Figures |
+|---|---|---|
+| loop_dc | `benches/loop_dc.sp`, `scripts/loop_dc_post.py` | error_pct, mean, power_uw |
+| ota_ac | `benches/ota_ac.py` | gain_db, pm_diff_deg, pm_cm_deg, op_error_mv, and each network's own |
+| settling | `benches/settling.py` | error_pct |
+| ota_swing | `benches/ota_swing.py` | gain_db, swing_v |
+| startup | `benches/startup.sp`, `scripts/startup_post.py` | start_us |
+| noise | `benches/noise.py` | vn_1k_nv (an estimate from .noise) |
+| clock_generator | `benches/clock_generator.sp` | td_ns, nonoverlap_ns |
+| comparator | `benches/comparator.sp` | offset_mv, hysteresis_mv, decision_ns |
+
+The integrating capacitors, the CMFB sense capacitors and the OTA inputs hold
+their level by charge alone. ota_ac and noise therefore clock the loop first
+at their corner, then hold the voltage across each of those capacitors with a
+1 GH inductor in series with a DC source, seed the operating point with the
+clocked node voltages, and fail their run where the OTA inputs or output
+common modes land more than 5 mV from the clocked values. Loop gains come from
+a voltage and a current injection at each break point. ngspice's devices are
+silent in a transient, so the noise figure is an estimate from `.noise` and
+not a noise simulation of the clocked circuit.
+
+## Simulation settings and CPU time
+
+CPU_SECTION
+
+## Documents
+
+`doc/design_review.rst` keeps the findings of the design reviews with the test
+or run that covers each, and `doc/design_notes.rst` the design failures met so
+far with their causes and fixes.
