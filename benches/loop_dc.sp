@@ -8,7 +8,7 @@ vclk clksrc 0 pulse({vdd} 0 499.5n 1n 1n 499n 1u)
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(bit) i(vsupply)
-tran 20n 256u
+tran 5n 256u
 wrdata loop.txt v(clk) v(bit) i(vsupply)
 .endc
 .end

@@ -9,7 +9,7 @@ vclk clksrc 0 pulse({vdd} 0 499.5n 1n 1n 499n 1u)
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(bit) xdut.y1p xdut.y1n xdut.y2p xdut.y2n
-tran 20n 50u
+tran 5n 50u
 let cm1 = (v(xdut.y1p)+v(xdut.y1n))/2
 let cm2 = (v(xdut.y2p)+v(xdut.y2n))/2
 wrdata startup.txt v(vdd) v(clk) v(bit) cm1 cm2

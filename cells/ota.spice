@@ -33,11 +33,11 @@ xm6a outn vcasp topa vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=10 as=27.84 ad=
 xm6b outp vcasp topb vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=10 as=27.84 ad=27.84 ps=197.8 pd=197.8
 
 * output sources, eight units a side (gm/id 12.5 at l 2, table tt)
-* four units take cmg and four take cmref, which lowers the cm loop bandwidth and the load on cmc
-xm7a topa cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=2 nf=4 as=5.568 ad=5.568 ps=40.72 pd=40.72
-xm7b topb cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=2 nf=4 as=5.568 ad=5.568 ps=40.72 pd=40.72
-xm8a topa cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=2 nf=4 as=5.568 ad=5.568 ps=40.72 pd=40.72
-xm8b topb cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=2 nf=4 as=5.568 ad=5.568 ps=40.72 pd=40.72
+* five units take cmg and three take cmref, which lowers the cm loop bandwidth and the load on cmc
+xm7a topa cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=5 as=6.96 ad=6.96 ps=50.9 pd=50.9
+xm7b topb cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=5 as=6.96 ad=6.96 ps=50.9 pd=50.9
+xm8a topa cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=2 nf=3 as=4.176 ad=4.176 ps=30.54 pd=30.54
+xm8b topb cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=2 nf=3 as=4.176 ad=4.176 ps=30.54 pd=30.54
 
 * cascode bias
 * each stack is a cascode replica over a long device in triode that sets the source drain voltage

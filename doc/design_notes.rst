@@ -39,13 +39,13 @@ CM loop gain below 10 kHz at the hot corners
 
 CM loop phase margin in the hold phase
    With every output source on cmg, the pole at the p-cascode source left the
-   CM loop at 49 degrees, and five of eight units on cmg still left 42.5
-   degrees at ss_hot in the second integrator's hold phase (ota_ac, corner
-   runs after the tail cascode). Four of the eight output-source units now take
-   cmg and four take cmref, the sense capacitors are 167 fF, and 0.5 pF from
-   the control net to vdd divides the CM return further. The CM margin there
-   rose to 70.9 degrees at ss_hot and 72.9 at tt, while the differential
-   margin went from 58 to 52 degrees at tt.
+   CM loop at 49 degrees. Five of the eight output-source units on cmg and
+   three on cmref still left 42.5 degrees at ss_hot in the second
+   integrator's hold phase, once the tail had its cascode. The sense
+   capacitors are now 167 fF, and 0.5 pF from the control net to vdd divides
+   the CM return against the cmg gate load. The CM margin there rose to 68.1
+   degrees at ss_hot, while the differential margin of that network fell from
+   58 to 53 degrees, because the sense capacitors load the output less.
 
 cmref replica off by 25%
    A 2.4 um replica did not match the 12 um output sources, because the kit
@@ -57,6 +57,16 @@ Folding nodes at 0.58 V at ss_hot
    A single long nfet diode as the n-cascode bias did not track temperature,
    which limited the swing to +-0.47 V. Each cascode bias is now a replica
    cascode over a long device in triode.
+
+CM offset of the output
+   The SC CMFB holds the output common mode at vcm plus the distance between
+   the cmg voltage that the branch needs and cmref. Trying four units on cmg
+   and four on cmref for more CM phase margin put the output common modes at
+   0.952 V at ff_cold, outside the start-up bench's 50 mV window, and a
+   replica at the branch's own current density made it worse (0.971 V at tt,
+   1.017 V at ff_cold). The five-to-three split and the one-unit replica were
+   kept, which leave 0.942 V at ff_cold and 0.915 V at tt at the end of the
+   start-up runs.
 
 Clocks and comparator
 ---------------------
@@ -80,8 +90,22 @@ Simulation
 
 Loop run time
    A transient step of 2 ns also capped ngspice's internal step at 2 ns, and a
-   loop run took 2.2 CPU-s a clock. The loop decks now use a 20 ns step, which
-   lets the solver take long steps inside a phase, and KLU.
+   loop run took 2.2 CPU-s a clock. A 20 ns step, KLU and chgtol = 1e-13 cut
+   that to 0.54 CPU-s a clock, and the step is now 5 ns (see below). A loop
+   run at ff_cold still costs about four times one at tt, from more Newton
+   iterations a time point, and its cause is not found.
+
+Undecided bits in the loop
+   The first sign-off run found a bit held at 0.97 V through a whole phi1 at
+   tt (xin = 0, 118.5 us), and one at ss_hot. A rerun of the same deck to
+   118.6 us decided that clock cleanly, so the state is numerical: with a
+   20 ns step ceiling the solver can sit on the balanced point of the latch,
+   where the implicit integration damps the regenerative mode. The loop
+   decks cap the step at 5 ns, which at tt gave the tight run's result
+   (mean 0 at xin = 0) for 29% more CPU time. A balanced start at t = 0 can
+   still leave the first decision undecided, so the measurement accepts an
+   undecided bit in the 32 start-up clocks before the window and fails on
+   one inside it.
 
 Solver tolerance in the comparator bench
    At reltol 1e-3 node voltages are held to about 1.6 mV, and sub-millivolt

@@ -29,7 +29,8 @@ def main():
 
     time, (clk, bit, current) = measure.read_wrdata(folder / "loop.txt",
                                                     ["v(clk)", "v(bit)", "i(vsupply)"])
-    bits = measure.sample_bits(time, clk, bit, vdd)
+    # start-up clocks before the window may hold an undecided bit
+    bits = measure.sample_bits(time, clk, bit, vdd, settling=measure.MIN_BITS - measure.WINDOW)
     if bits.size < measure.MIN_BITS:
         raise measure.MeasureError(f"{bits.size} clock periods, the bench needs {measure.MIN_BITS}")
     mean = measure.windowed_mean(bits)

@@ -86,8 +86,12 @@ def window_weights():
     return np.concatenate([rising, rising[::-1]])
 
 
-def sample_bits(time, clk, bit, vdd):
-    """Bit at each falling edge of clk (end of phi1), as +1 or -1."""
+def sample_bits(time, clk, bit, vdd, settling=0):
+    """Bit at each falling edge of clk (end of phi1), as +1 or -1.
+
+    The first `settling` samples lie before any window and may be undecided
+    (0), as at a start from a perfectly balanced state; any later one raises.
+    """
     time, clk, bit = (np.asarray(array, dtype=float) for array in (time, clk, bit))
     _finite(time, clk, bit, vdd)
     if not (time.shape == clk.shape == bit.shape) or time.size < 2:
@@ -97,12 +101,13 @@ def sample_bits(time, clk, bit, vdd):
 
     edges = crossings(time, clk, vdd / 2, falling=True)
     levels = np.interp(edges, time, bit)
-    garbled = np.flatnonzero((levels > 0.2 * vdd) & (levels < 0.8 * vdd))
+    undecided = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+    garbled = np.flatnonzero(undecided[settling:]) + settling
     if garbled.size:
         first = garbled[0]
         raise MeasureError(f"garbled bit {levels[first]:.3f} V at {edges[first]:.4e} s "
                            f"({garbled.size} of {levels.size} samples)")
-    return np.where(levels > vdd / 2, 1, -1)
+    return np.where(undecided, 0, np.where(levels > vdd / 2, 1, -1))
 
 
 def windowed_mean(bits):

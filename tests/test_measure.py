@@ -127,6 +127,20 @@ def test_sample_bits_garbled(fraction):
         measure.sample_bits(time, clk, bit, 1.8)
 
 
+def test_sample_bits_allows_undecided_start_only():
+    levels = [0.9, 1.8, 0.0, 0.9, 1.8]
+    time, clk, bit = clocked_bits(levels)
+    assert measure.sample_bits(time, clk, bit, 1.8, settling=4).tolist() == [0, 1, -1, 0, 1]
+    for settling in (1, 3):
+        with pytest.raises(MeasureError, match="garbled"):
+            measure.sample_bits(time, clk, bit, 1.8, settling=settling)
+
+
+def test_windowed_mean_rejects_an_undecided_bit_in_the_window():
+    with pytest.raises(MeasureError):
+        measure.windowed_mean([0] * 32 + [1] * 223 + [0])
+
+
 def test_windowed_mean_uses_last_224_with_triangle():
     start = [-1] * 32
     assert measure.windowed_mean(start + [1] * 224) == 1.0

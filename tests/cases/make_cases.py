@@ -70,6 +70,6 @@ def swing_case(name, saturation, samples=79, noise=2e-6, seed=7):
 if __name__ == "__main__":
     loop_case("loop.txt", 256)
     loop_case("loop_short.txt", 8)
-    loop_case("loop_garbled.txt", 8, garbled_period=5)
+    loop_case("loop_garbled.txt", 256, garbled_period=200)
     swing_case("swing.txt", 0.8)
     swing_case("swing_narrow.txt", 0.6)
