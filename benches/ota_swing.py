@@ -1,9 +1,9 @@
 """Incremental gain and usable swing of the first OTA in its clocked integrator.
 
 After the CMFB settles at y1 near 0, three large steps take the output to
-+1.2 V differential, past the OTA's usable swing, and it then walks down to
--1.2 V in 40 mV steps (u = 0.8 FS against v = +1).  The OTA's differential input is read at the
-end of every phi2 of the walk.
+about +1.2 V differential, past the OTA's usable swing, and it then walks
+down to about -1.4 V in 45 mV steps (u = 0.775 FS against v = +1).  The
+OTA's differential input is read at the end of every phi2 of the walk.
 """
 
 import os
@@ -29,7 +29,7 @@ def main():
     if not folder:
         raise SystemExit("SIGNOFF_DIR must be set")
     decisions = [1 if k % 2 == 0 else -1 for k in range(SETTLE)] + [-1] * JUMP + [1] * WALK
-    inputs = [0.0] * SETTLE + [1.0] * JUMP + [0.8] * WALK
+    inputs = [0.0] * SETTLE + [1.0] * JUMP + [0.775] * WALK
     clocks = len(decisions)
     text, starts = stimulus.sources(decisions, inputs, clocks)
     body = (".include \"$ROOT/benches/integrator_bench.spice\"\n"

@@ -91,21 +91,29 @@ Simulation
 Loop run time
    A transient step of 2 ns also capped ngspice's internal step at 2 ns, and a
    loop run took 2.2 CPU-s a clock. A 20 ns step, KLU and chgtol = 1e-13 cut
-   that to 0.54 CPU-s a clock, and the step is now 5 ns (see below). A loop
-   run at ff_cold still costs about four times one at tt, from more Newton
-   iterations a time point, and its cause is not found.
+   that to 0.54 CPU-s a clock, before the undecided bits below forced a 5 ns
+   ceiling and reltol = 1e-4 (1.4 CPU-s a clock at tt). A loop run at ff_cold
+   costs about four times one at tt, from more Newton iterations a time point,
+   and its cause is not found.
 
 Undecided bits in the loop
-   The first sign-off run found a bit held at 0.97 V through a whole phi1 at
-   tt (xin = 0, 118.5 us), and one at ss_hot. A rerun of the same deck to
-   118.6 us decided that clock cleanly, so the state is numerical: with a
-   20 ns step ceiling the solver can sit on the balanced point of the latch,
-   where the implicit integration damps the regenerative mode. The loop
-   decks cap the step at 5 ns, which at tt gave the tight run's result
-   (mean 0 at xin = 0) for 29% more CPU time. A balanced start at t = 0 can
-   still leave the first decision undecided, so the measurement accepts an
-   undecided bit in the 32 start-up clocks before the window and fails on
-   one inside it.
+   Both sign-off runs with reltol 1e-3 found a bit held near vdd/2 through a
+   whole phi1 (tt, xin = 0, at 118.5 us and at 140.5 us). A rerun of such a
+   clock with the comparator nodes saved showed about 1 mV at its input: both
+   StrongARM outputs stopped at 0.945 V and the NAND latch sat between its
+   states for 480 ns. The balanced state is unstable in the circuit, but with
+   time steps of a nanosecond or more against a regeneration time constant of
+   tens of picoseconds, gear integration damps the regenerative mode and holds
+   it there. A 5 ns step ceiling and trapezoidal integration each still left
+   an undecided bit; a wider pull-up in the NAND latch did not help either and
+   was taken out again. reltol = 1e-4 with the 5 ns ceiling decided every bit
+   of that run and gave the tight run's figures, for twice the CPU time, and
+   the loop decks use it. The same settings also removed an apparent offset
+   at ss_hot: with reltol 1e-3 the windowed mean there was off by 3.0 to 4.2%
+   FS, and with reltol 1e-4 by at most 0.016% FS (xin = 0 and 0.5, run
+   separately before the last sign-off run). A balanced start at t = 0 can still leave the first
+   decision undecided, so the measurement accepts an undecided bit in the 32
+   start-up clocks before the window and fails on one inside it.
 
 Solver tolerance in the comparator bench
    At reltol 1e-3 node voltages are held to about 1.6 mV, and sub-millivolt

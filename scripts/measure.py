@@ -114,8 +114,8 @@ def windowed_mean(bits):
     bits = np.asarray(bits, dtype=float)
     if bits.size < MIN_BITS:
         raise MeasureError(f"{bits.size} bits, the window needs {MIN_BITS}")
-    if not np.all(np.abs(bits) == 1):
-        raise MeasureError("bits must be +1 or -1")
+    if not np.all(np.abs(bits[-WINDOW:]) == 1):
+        raise MeasureError("bits in the window must be +1 or -1")
     weights = window_weights()
     return float(np.sum(weights * bits[-WINDOW:]) / np.sum(weights))
 

@@ -95,7 +95,33 @@ not a noise simulation of the clocked circuit.
 
 ## Simulation settings and CPU time
 
-CPU_SECTION
+The loop decks run ngspice with gear integration, KLU, reltol = 1e-4,
+chgtol = 1e-13 and a 5 ns step ceiling. These settings were chosen on the
+loop_dc deck at tt with xin = 0 against a tight run (reltol 1e-4, 2 ns step).
+The first three rows below ran on one working state of the circuit between
+commits 28018e5 and d48c3bc (tail cascode in, sense capacitors at 167 fF, no
+control capacitor yet), the fourth on commit 7fd149f and the last on commit 2b7ef7d
+with a wider NAND-latch pull-up in the comparator, since taken out.
+
+| Settings | Time points a clock | CPU time | error_pct | power_uw | Decisions |
+|---|---|---|---|---|---|
+| reltol 1e-4, 2 ns step (tight) | 934 | 812 s | 0.000 | 194.3 | all decided |
+| reltol 1e-3, 20 ns step, KLU | 199 | not timed alone | 0.016 | 183.9 | all decided |
+| reltol 1e-3, 20 ns step, KLU, chgtol 1e-13 | 111 | 139 s | 0.016 | 199.1 | all decided |
+| as above, 5 ns step | 246 | 179 s | 0.000 | 198.2 | all decided |
+| reltol 1e-4, 5 ns step, KLU, chgtol 1e-13 (chosen) | 376 | 355 s | 0.000 | 194.3 | all decided |
+
+The looser settings are three to five times faster and agree on the windowed
+mean, but in the sign-off runs with reltol 1e-3 a comparator decision with
+about 1 mV at its input was left undecided through a whole phase in one of 256
+clocks (tt, xin = 0), which the measurement rightly refuses
+(`doc/design_notes.rst`, Undecided bits in the loop). One loop run at tt
+therefore costs about 6 CPU-minutes, 1.4 CPU-s a clock, against the plan's
+budget of 5 CPU-minutes; a run at ff_cold costs about four times as much.
+
+LOOP_TIMING
+
+CI_TIMING
 
 ## Documents
 
