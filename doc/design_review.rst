@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before circuit work by reading and hand calculation, and
 again later from a second reading of the plan and the specification. Each
 finding that held is listed with the fix that the design carries and the test
-or run that covers it. Status gives what was run for this cut.
+or run that covers it. Findings 6 to 8 come from the second reading and were
+checked against the first cut's benches.
 
 .. list-table::
    :header-rows: 1

@@ -29,9 +29,50 @@ Every figure comes from the transistor-level schematic (no layout is
 extracted yet) and names the run that made it; the runs are listed below the
 table. Rows marked pending stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Range over the runs | Status |
+|---|---|---|---|---|---|
+| dc_mean_typical | at most 2 % FS | 0.015803 % FS | tt xin=-0.5 | 0.015803 to 0.015803 | met on the schematic |
+| dc_mean | at most 2 % FS | 0.031606 % FS | ss_cold xin=-0.5 | 0 to 0.031606 | met on the schematic |
+| ota_gain | at least 60 dB | 67.836 dB | ss_hot | 67.836 to 69.187 | met on the schematic |
+| phase_margin_differential | at least 45 deg | 49.36 deg | ff_cold | 49.36 to 53.19 | met on the schematic |
+| phase_margin_common_mode | at least 45 deg | 68.11 deg | ss_hot | 68.11 to 79.41 | met on the schematic |
+| settling | at most 0.1 % | 0.0004373 % | ss_hot | 0.0002249 to 0.0004373 | met on the schematic |
+| ota_gain_mismatch | at least 54 dB | 65.818 dB | ss_cold sample 34 | 65.818 to 69.136 | met on the schematic |
+| sndr | at least 74 dB |  |  |  | pending: the model is not built |
+| power | at most 450 uW | 183.9 uW | tt xin=0.0 | 183.9 to 183.9 | met on the schematic |
+| model_agreement | at most 1 % FS |  |  |  | pending: the model is not built |
+| startup | at most 32 us | 12.995 us | ff_hot | 0.995 to 12.995 | met on the schematic |
+| sndr_stretch | at least 80 dB |  |  |  | stretch, pending with the model |
+| input_noise | at most 60 nV/rtHz | 2962.1 nV/rtHz | ss_cold | 199.79 to 2962.1 | stretch, missed on the schematic |
+| clock_delay | at least 2, at most 10 ns | 2.9859 ns | ff_cold | 2.9859 to 6.7177 | met on the schematic |
+| clock_nonoverlap | at least 3, at most 20 ns | 5.1156 ns | ff_cold | 5.1156 to 11.325 | met on the schematic |
+| comparator_hysteresis | at most 5 mV | 0.23797 mV | ff_hot | 0.061967 to 0.23797 | met on the schematic |
 
-RUNS_LIST
+All figures above come from run A. The ota rows are marked extracted in the
+specification but are judged on the schematic until the ota is drawn. In the
+same run ota_swing gave swing_v from 0.787 to 0.896 V over its 40 samples, and
+every held operating point of ota_ac and noise lay within 0.16 mV of the
+clocked one. The noise row is an estimate from .noise at the held operating
+point; its ss_cold figure stands far above the other corners (199.8 to 290.7
+nV/rtHz) and has not been looked into yet.
+
+Runs:
+
+| Run | What was run | Where |
+|---|---|---|
+| A | `bash .ci/run` on a clean clone of commit 121985f with the shared folder beside it, an empty HOME and CI=true: pytest, then `signoff run signoff/vesdm2.toml`, verdict SIGNOFF OPEN | this machine, 2026-12-23, 8 cores |
+| B | `signoff sim signoff/vesdm2.toml loop_dc --corner tt --at xin=0.5` on commit 121985f under `/usr/bin/time` | the same machine, while run A was going |
+
+Later commits change only the README, the documents and the reasons in
+`signoff/pending`; no circuit, bench or configuration changed after run A.
+
+## Not built yet
+
+The ota is not drawn, so no row is judged on an extracted netlist yet. The
+Python model of errors and noise, with the sndr and model_agreement rows and
+the Cs1 unit-slip fault, the datasheet, the layout fault and the crossing runs
+outside CI are not built either, and a whole CI run exceeds its CPU budget.
+Each stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Setting up
 
@@ -116,12 +157,21 @@ mean, but in the sign-off runs with reltol 1e-3 a comparator decision with
 about 1 mV at its input was left undecided through a whole phase in one of 256
 clocks (tt, xin = 0), which the measurement rightly refuses
 (`doc/design_notes.rst`, Undecided bits in the loop). One loop run at tt
-therefore costs about 6 CPU-minutes, 1.4 CPU-s a clock, against the plan's
-budget of 5 CPU-minutes; a run at ff_cold costs about four times as much.
+therefore costs about 6 to 7 CPU-minutes, against the plan's budget of 5
+CPU-minutes; a run at ff_cold costs about four times as much.
 
-LOOP_TIMING
+On the final circuit (commit 121985f) one loop_dc run at tt with xin = 0.5
+took 416 CPU-s, with 377 time points a clock (1.6 CPU-s a clock), measured
+with `/usr/bin/time` around `signoff sim signoff/vesdm2.toml loop_dc --corner tt
+--at xin=0.5` while the CI run below shared the machine; it printed error_pct
+0.016 and power_uw 183.7.
 
-CI_TIMING
+Run A, the whole CI, took 28.4 minutes of wall time on this 8-core machine
+and 189 CPU-minutes (11,367 s user and 55 s system, from `/usr/bin/time`
+around `.ci/run`), against the 120 CPU-minutes that would let it pass
+comfortably on a two-core machine. There it would need at least 95 minutes,
+within CI's 120-minute limit but without margin. The fifteen loop_dc runs,
+the three at ff_cold above all, and the 40 ota_swing samples take most of it.
 
 ## Documents
 
