@@ -3,7 +3,7 @@
 * bias input, two 2.5 uA units (gm/id 11.5 at l 2, table tt)
 xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 as=5.8 ad=5.8 ps=41.16 pd=41.16
 
-* tail, 20 uA (vdsat 0.11 V at ss_cold against the 0.36 V left)
+* tail, 20 uA (vdsat 0.11 V at ss_cold; it shares the 0.36 V left there with its cascode)
 xmtail tailsrc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 as=23.2 ad=23.2 ps=164.6 pd=164.6
 * tail cascode, twenty p-cascode units at their own 1 uA each, so tailsrc sits where topa does
 * without it the tail's gds lets the input cm, which follows the output cm through ci in hold,

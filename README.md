@@ -63,8 +63,9 @@ Runs:
 | A | `bash .ci/run` on a clean clone of commit 121985f with the shared folder beside it, an empty HOME and CI=true: pytest, then `signoff run signoff/vesdm2.toml`, verdict SIGNOFF OPEN | this machine, 2026-12-23, 8 cores |
 | B | `signoff sim signoff/vesdm2.toml loop_dc --corner tt --at xin=0.5` on commit 121985f under `/usr/bin/time` | the same machine, while run A was going |
 
-Later commits change only the README, the documents and the reasons in
-`signoff/pending`; no circuit, bench or configuration changed after run A.
+Later commits change only the README, the documents, one comment in
+`cells/ota.spice` and the reasons in `signoff/pending`; no device, bench or
+configuration changed after run A.
 
 ## Not built yet
 
