@@ -92,7 +92,7 @@ Loop run time
    A transient step of 2 ns also capped ngspice's internal step at 2 ns, and a
    loop run took 2.2 CPU-s a clock. A 20 ns step, KLU and chgtol = 1e-13 cut
    that to 0.54 CPU-s a clock, before the undecided bits below forced a 5 ns
-   ceiling and reltol = 1e-4 (1.4 CPU-s a clock at tt). A loop run at ff_cold
+   ceiling and reltol = 1e-4 (1.6 CPU-s a clock at tt, run B of the README). A loop run at ff_cold
    costs about four times one at tt, from more Newton iterations a time point,
    and its cause is not found.
 
@@ -111,9 +111,10 @@ Undecided bits in the loop
    the loop decks use it. The same settings also removed an apparent offset
    at ss_hot: with reltol 1e-3 the windowed mean there was off by 3.0 to 4.2%
    FS, and with reltol 1e-4 by at most 0.016% FS (xin = 0 and 0.5, run
-   separately before the last sign-off run). A balanced start at t = 0 can still leave the first
-   decision undecided, so the measurement accepts an undecided bit in the 32
-   start-up clocks before the window and fails on one inside it.
+   separately before the last sign-off run). A balanced start at t = 0 can
+   still leave the first decision undecided, so the measurement accepts an
+   undecided bit in the 32 start-up clocks before the window and fails on one
+   inside it.
 
 Solver tolerance in the comparator bench
    At reltol 1e-3 node voltages are held to about 1.6 mV, and sub-millivolt
