@@ -62,6 +62,7 @@ Runs:
 |---|---|---|
 | A | `bash .ci/run` on a clean clone of commit 121985f with the shared folder beside it, an empty HOME and CI=true: pytest, then `signoff run signoff/vesdm2.toml`, verdict SIGNOFF OPEN | this machine, 2026-12-23, 8 cores |
 | B | `signoff sim signoff/vesdm2.toml loop_dc --corner tt --at xin=0.5` on commit 121985f under `/usr/bin/time` | the same machine, while run A was going |
+| C | `bash .ci/run` as in run A, on commit 6898760 (a comment and the documents changed since run A): SIGNOFF OPEN, faults 1 of 1 caught, 174 CPU-minutes and 25.5 minutes of wall time | the same machine, 8 cores |
 
 Later commits change only the README, the documents, one comment in
 `cells/ota.spice` and the reasons in `signoff/pending`; no device, bench or
