@@ -10,14 +10,15 @@ dc and leaves it open from a few hertz up.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
+import stimulus  # noqa: E402
 
 CLOCKS = 40
 OP_LIMIT_MV = 5.0
@@ -39,11 +40,7 @@ def environment():
 
 
 def ota_ports():
-    text = Path("cells/ota.spice").read_text()
-    match = re.search(r"^\.subckt\s+ota\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise SystemExit("cells/ota.spice has no subckt ota")
-    return match.group(1).split()
+    return subckt_ports(Path("cells/ota.spice").read_text(), "ota")
 
 
 def ota_nets(integrator):
@@ -124,22 +121,8 @@ def checked_nodes(integrator):
     }
 
 
-def run(folder, name, text, header, netlist):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{text}.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=1800, env=dict(os.environ, ROOT=str(Path.cwd())))
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
-        raise SystemExit(f"ngspice failed on {deck}")
-    return log
-
-
 def bench_sources():
-    root = Path.cwd()
-    text = Path("benches/loop_bench.spice").read_text().replace("$ROOT", str(root))
-    return ".param xin=0\n" + text
+    return ".param xin=0\n" + Path("benches/loop_bench.spice").read_text()
 
 
 def internal_nets(cell):
@@ -200,7 +183,7 @@ def clocked_values(env):
             + f"tran 20n {CLOCKS - 1}u\n{lets}\n"
             + f"wrdata clocked.txt {' '.join(names)}\n"
             + f"wrdata nodes.txt {' '.join(f'v({node})' for node in held_nodes())}\n.endc\n")
-    run(folder, "clocked", text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    stimulus.run(folder, "clocked", text)
     time, columns = measure.read_wrdata(folder / "clocked.txt", names)
     columns = dict(zip(names, columns))
     values = {}

@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import charge_hold as hold  # noqa: E402
 import measure  # noqa: E402
+import stimulus  # noqa: E402
 
 
 def main():
@@ -26,7 +27,7 @@ def main():
                           + "alter vinj_inp acmag=1\n"
                           + f"noise {output} vinj_inp dec 20 100 100k\n"
                           + "setplot noise1\nwrdata noise.txt inoise_spectrum\n.endc\n")
-    log = hold.run(folder, "noise", text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    log = stimulus.run(folder, "noise", text)
     error = hold.op_error_mv(log, values["phi2"], "first")
     freq, (spectrum,) = measure.read_wrdata(folder / "noise.txt", ["inoise_spectrum"])
     density = float(np.exp(np.interp(np.log(1e3), np.log(freq), np.log(spectrum))))

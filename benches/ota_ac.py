@@ -13,6 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import charge_hold as hold  # noqa: E402
 import measure  # noqa: E402
+import stimulus  # noqa: E402
 
 SWEEP = "ac dec 20 100 2g\n"
 # below this the cm loop is shunted by the off-state leakage of the cmfb switches at
@@ -72,7 +73,7 @@ def main():
             network = f"{integrator}_{phase}"
             text = hold.held_deck(integrator, phase, values,
                                   analysis(integrator).replace("{phase}", phase))
-            log = hold.run(folder, network, text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+            log = stimulus.run(folder, network, text)
             op_errors[network] = hold.op_error_mv(log, values[phase], integrator)
             if op_errors[network] > hold.OP_LIMIT_MV:
                 print(f"op_error_mv = {op_errors[network]:.3f}")

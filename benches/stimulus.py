@@ -16,22 +16,23 @@ FS = 0.4
 
 
 def clock(clocks, long_phase=None, factor=10):
-    """PWL points of the bench clock; phi2 of clock long_phase lasts factor times longer."""
+    """PWL points of the bench clock, and the start of every clock period;
+    phi2 of clock long_phase lasts factor times longer."""
     points = [(0.0, "vdd")]
-    start = 0.0
+    starts = [0.0]
     for k in range(clocks):
-        low = start + PERIOD / 2
+        low = starts[-1] + PERIOD / 2
         high = low + PERIOD / 2 * (factor if k == long_phase else 1)
         points += [(low, "vdd"), (low + EDGE, "0"), (high, "0"), (high + EDGE, "vdd")]
-        start = high
-    return points, start
+        starts.append(high)
+    return points, starts
 
 
-def levels(values, offset, hold_time=None):
-    """PWL points that take values[k] from clock k's offset on (times from clock())."""
+def levels(values, offset, starts):
+    """PWL points that take values[k] from offset after the start of clock k."""
     points = [(0.0, values[0])]
     for k, value in enumerate(values[1:], start=1):
-        moment = (hold_time(k) if hold_time else k * PERIOD) + offset
+        moment = starts[k] + offset
         points += [(moment, values[k - 1]), (moment + EDGE, value)]
     return points
 
@@ -47,24 +48,17 @@ def pwl(name, plus, points):
 
 def sources(decisions, inputs, clocks, long_phase=None):
     """Clock, q, qb and input sources for a sequence of decisions (+1, -1) and inputs in FS."""
-    points, end = clock(clocks, long_phase)
-    starts = [0.0]
-    for k in range(1, clocks + 1):
-        low = starts[-1] + PERIOD / 2
-        starts.append(low + PERIOD / 2 * (10 if k - 1 == long_phase else 1))
+    points, starts = clock(clocks, long_phase)
     q = ["vdd" if v > 0 else "0" for v in decisions]
     qb = ["0" if v > 0 else "vdd" for v in decisions]
     inp = [0.9 + u * FS / 2 for u in inputs]
     inn = [0.9 - u * FS / 2 for u in inputs]
 
-    def at_clock(k):
-        return starts[k]
-
     text = pwl("vclk", "clksrc", points)
-    text += pwl("vq", "qsrc", levels(q, PERIOD / 4, at_clock))
-    text += pwl("vqb", "qbsrc", levels(qb, PERIOD / 4, at_clock))
-    text += pwl("vinpsrc", "vinpsrc", levels(inp, -PERIOD / 4, at_clock))
-    text += pwl("vinnsrc", "vinnsrc", levels(inn, -PERIOD / 4, at_clock))
+    text += pwl("vq", "qsrc", levels(q, PERIOD / 4, starts))
+    text += pwl("vqb", "qbsrc", levels(qb, PERIOD / 4, starts))
+    text += pwl("vinpsrc", "vinpsrc", levels(inp, -PERIOD / 4, starts))
+    text += pwl("vinnsrc", "vinnsrc", levels(inn, -PERIOD / 4, starts))
     return text, starts
 
 
