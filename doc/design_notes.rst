@@ -92,9 +92,9 @@ Loop run time
    A transient step of 2 ns also capped ngspice's internal step at 2 ns, and a
    loop run took 2.2 CPU-s a clock. A 20 ns step, KLU and chgtol = 1e-13 cut
    that to 0.54 CPU-s a clock, before the undecided bits below forced a 5 ns
-   ceiling and reltol = 1e-4 (1.6 CPU-s a clock at tt, run B of the README). A loop run at ff_cold
-   costs about four times one at tt, from more Newton iterations a time point,
-   and its cause is not found.
+   ceiling and reltol = 1e-4 (1.6 CPU-s a clock at tt, run B of the README).
+   A loop run at ff_cold costs 1.8 times one at tt (run E), from more Newton
+   iterations a time point and more time points; the cause is not found.
 
 Undecided bits in the loop
    Both sign-off runs with reltol 1e-3 found a bit held near vdd/2 through a

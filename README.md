@@ -62,6 +62,7 @@ Runs:
 |---|---|---|
 | A | `bash .ci/run` on a clean clone of commit 121985f with the shared folder beside it, an empty HOME and CI=true: pytest, then `signoff run signoff/vesdm2.toml`, verdict SIGNOFF OPEN | this machine, 2026-12-23, 8 cores |
 | B | `signoff sim signoff/vesdm2.toml loop_dc --corner tt --at xin=0.5` on commit 121985f under `/usr/bin/time` | the same machine, while run A was going |
+| E | `signoff sim signoff/vesdm2.toml loop_dc --corner ff_cold --at xin=0.5` on commit bf2a36c under `/usr/bin/time`: error_pct 0.016, power_uw 196.4 | the same machine, beside another CI run |
 | C | `bash .ci/run` as in run A, on commit 6898760 (a comment and the documents changed since run A): SIGNOFF OPEN, faults 1 of 1 caught, 174 CPU-minutes and 25.5 minutes of wall time | the same machine, 8 cores |
 
 Later commits change only the README, the documents, one comment in
@@ -160,7 +161,8 @@ about 1 mV at its input was left undecided through a whole phase in one of 256
 clocks (tt, xin = 0), which the measurement rightly refuses
 (`doc/design_notes.rst`, Undecided bits in the loop). One loop run at tt
 therefore costs about 6 to 7 CPU-minutes, against the plan's budget of 5
-CPU-minutes; a run at ff_cold costs about four times as much.
+CPU-minutes; a run at ff_cold costs 731 CPU-s with 434 time points a clock
+(run E), about 1.8 times as much.
 
 On the final circuit (commit 121985f) one loop_dc run at tt with xin = 0.5
 took 416 CPU-s, with 377 time points a clock (1.6 CPU-s a clock), measured
