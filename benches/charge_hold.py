@@ -32,11 +32,16 @@ STATIC_CLOCK = {"phi1": "{vdd}", "phi2": "0"}
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"missing environment: {', '.join(missing)}")
-    return {name: Path(os.environ[name]) for name in names}
+    env = {name: Path(os.environ[name]) for name in names[:3]}
+    try:
+        env["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
+    return env
 
 
 def ota_ports():
@@ -155,13 +160,26 @@ def subckt_ports(text, cell):
     return match.group(1).split()
 
 
-def held_nodes():
-    """The analog nets whose clocked values seed the held operating point."""
-    nodes = [f"xdut.{net}" for net in internal_nets("vesdm2")]
-    for integrator, (instance, cell, _, _) in INTEGRATORS.items():
-        nodes += [f"xdut.{instance}.{net}" for net in internal_nets(cell)]
-        ota = ota_nets(integrator)[1]
-        nodes += [f"xdut.{instance}.{ota}.{net}" for net in internal_nets("ota")]
+def instances(cell):
+    """(instance, cell) of every project cell placed in cell."""
+    found = []
+    for line in Path("cells", f"{cell}.spice").read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0].lower() == "x" and Path("cells", f"{tokens[-1]}.spice").exists():
+            found.append((tokens[0], tokens[-1]))
+    return found
+
+
+def held_nodes(cell="vesdm2", prefix="xdut"):
+    """Every net below the top level, whose clocked value seeds the held operating point.
+
+    The logic nets are seeded too, so that the comparator's latch starts from
+    its clocked state rather than from its balanced point.
+    """
+    nodes = ["bit"] if cell == "vesdm2" else []
+    nodes += [f"{prefix}.{net}" for net in internal_nets(cell)]
+    for instance, child in instances(cell):
+        nodes += held_nodes(child, f"{prefix}.{instance}")
     return nodes
 
 
@@ -266,7 +284,41 @@ def op_error_mv(log, values, integrator):
     return worst
 
 
+LOGIC_NETS = {"bit": "bit", "bitb": "xdut.bitb", "dp": "xdut.dp", "dpb": "xdut.dpb",
+              "dn": "xdut.dn", "dnb": "xdut.dnb"}
+RAIL_LIMIT_MV = 50.0
+
+
 def op_print(integrator):
-    lines = [f"let {name} = {expression}" for name, expression in checked_nodes(integrator).items()]
-    lines += [f"print {name}" for name in checked_nodes(integrator)]
+    checked = checked_nodes(integrator)
+    checked.update({f"logic_{name}": f"v({net})" for name, net in LOGIC_NETS.items()})
+    lines = [f"let {name} = {expression}" for name, expression in checked.items()]
+    lines += [f"print {name}" for name in checked]
     return "\n".join(lines) + "\n"
+
+
+def logic_rail_mv(log, phase, vdd):
+    """Largest distance of a logic net from its rail in a held deck, in mV.
+
+    A latch left at its balanced point, or a far plate with both or neither
+    DAC switch closed in phi2 (or either closed in phi1), fails the run.
+    """
+    levels = {}
+    for name in LOGIC_NETS:
+        match = re.search(rf"^logic_{name}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise SystemExit(f"no operating point printed for {name}")
+        levels[name] = float(match.group(1))
+    worst = max(min(abs(level), abs(level - vdd)) for level in levels.values()) * 1e3
+    if worst > RAIL_LIMIT_MV:
+        detail = ", ".join(f"{name} {level:.3f} V" for name, level in levels.items())
+        raise SystemExit(f"a logic net of the held {phase} deck is {worst:.0f} mV from a rail ({detail})")
+    high = {name: level > vdd / 2 for name, level in levels.items()}
+    if high["bit"] == high["bitb"]:
+        raise SystemExit(f"bit and bitb are equal in the held {phase} deck")
+    closed = [high["dp"] and not high["dpb"], high["dn"] and not high["dnb"]]
+    if any(high[name] == high[f"{name}b"] for name in ("dp", "dn")):
+        raise SystemExit(f"a DAC switch of the held {phase} deck is half closed")
+    if sum(closed) != (1 if phase == "phi2" else 0):
+        raise SystemExit(f"{sum(closed)} DAC switches of each far plate are closed in the held {phase} deck")
+    return worst

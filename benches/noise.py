@@ -29,10 +29,12 @@ def main():
                           + "setplot noise1\nwrdata noise.txt inoise_spectrum\n.endc\n")
     log = stimulus.run(folder, "noise", text)
     error = hold.op_error_mv(log, values["phi2"], "first")
+    rail = hold.logic_rail_mv(log, "phi2", env["vdd"])
     freq, (spectrum,) = measure.read_wrdata(folder / "noise.txt", ["inoise_spectrum"])
     density = float(np.exp(np.interp(np.log(1e3), np.log(freq), np.log(spectrum))))
     print(f"vn_1k_nv = {density * 1e9:.2f}")
     print(f"op_error_mv = {error:.3f}")
+    print(f"logic_rail_mv = {rail:.3f}")
     if error > hold.OP_LIMIT_MV:
         print(f"the held operating point is {error:.2f} mV from the clocked one", file=sys.stderr)
         return 1

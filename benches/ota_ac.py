@@ -67,7 +67,7 @@ def main():
     env = hold.environment()
     folder = env["SIGNOFF_DIR"]
     values = hold.clocked_values(env)
-    gains, differential, common, op_errors = {}, {}, {}, {}
+    gains, differential, common, op_errors, rails = {}, {}, {}, {}, {}
     for integrator in hold.INTEGRATORS:
         for phase in ("phi1", "phi2"):
             network = f"{integrator}_{phase}"
@@ -75,6 +75,7 @@ def main():
                                   analysis(integrator).replace("{phase}", phase))
             log = stimulus.run(folder, network, text)
             op_errors[network] = hold.op_error_mv(log, values[phase], integrator)
+            rails[network] = hold.logic_rail_mv(log, phase, env["vdd"])
             if op_errors[network] > hold.OP_LIMIT_MV:
                 print(f"op_error_mv = {op_errors[network]:.3f}")
                 print(f"the held operating point of {network} is {op_errors[network]:.2f} mV "
@@ -91,6 +92,7 @@ def main():
         print(f"pm_diff_{network}_deg = {differential[network]:.2f}")
         print(f"pm_cm_{network}_deg = {common[network]:.2f}")
         print(f"op_error_{network}_mv = {op_errors[network]:.3f}")
+        print(f"logic_rail_{network}_mv = {rails[network]:.3f}")
     print(f"gain_db = {measure.worst(gains, 'min')[1]:.3f}")
     print(f"pm_diff_deg = {measure.worst(differential, 'min')[1]:.2f}")
     print(f"pm_cm_deg = {measure.worst(common, 'min')[1]:.2f}")
