@@ -10,19 +10,23 @@ xmtail tailsrc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 as=23.2 ad=2
 * steer the recycled current and outvote the cmfb at low frequency
 xmtailcas tail vcasp tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=20 as=55.68 ad=55.68 ps=395.6 pd=395.6
 
-* split input pairs, 5 uA each (gm/id 14.2 at l 1, table tt)
-* the bulk sits on the tail to keep vsb at zero, and 24 um2 per gate holds down 1/f noise
-xm1a folda inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm1b mirrora inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm2a foldb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xm2b mirrorb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* split input pairs, 5 uA each (gm/id 14.4 at l 2, tt)
+* the bulk sits on the tail to keep vsb at zero. 96 um2 a gate holds their 1/f noise to
+* 35 nV/rtHz each at 1 kHz, and their 0.55 pF a side lowers the hold-phase feedback factor
+xm1a folda inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 as=13.92 ad=13.92 ps=98.32 pd=98.32
+xm1b mirrora inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 as=13.92 ad=13.92 ps=98.32 pd=98.32
+xm2a foldb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 as=13.92 ad=13.92 ps=98.32 pd=98.32
+xm2b mirrorb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 as=13.92 ad=13.92 ps=98.32 pd=98.32
 
-* recycling mirrors, 1:3 into the opposite folding node (gm/id 15 to 18, l 0.5 and l 1 rows, table tt)
-* l 0.75 keeps the mirror pole clear of the hold-phase crossover
-xm3a mirrora mirrora vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.75 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xm4a foldb mirrora vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.75 nf=3 as=2.61 ad=2.61 ps=19.74 pd=19.74
-xm3b mirrorb mirrorb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.75 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xm4b folda mirrorb vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.75 nf=3 as=2.61 ad=2.61 ps=19.74 pd=19.74
+* recycling mirrors, 1:3 into the opposite folding node, 6 um fingers (gm/id 23 at l 0.75, tt)
+* the mirrors set most of the 1/f noise. in this kit's flicker model a wide, short device in
+* weak inversion has the least drain noise for a given pole, and a longer one at lower gm/id
+* is noisier at the same pole. the pole, about 48 MHz at tt with 25 fF of wire, sits at twice
+* the hold-phase crossover
+xm3a mirrora mirrora vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.75 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xm4a foldb mirrora vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.75 nf=12 as=20.88 ad=20.88 ps=150.96 pd=150.96
+xm3b mirrorb mirrorb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.75 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
+xm4b folda mirrorb vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.75 nf=12 as=20.88 ad=20.88 ps=150.96 pd=150.96
 
 * n cascodes, 9 uA (gm/id 19 at l 1, 0.58 uA/um, table tt)
 xm5a outn vcasn folda vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.75 as=4.64 ad=4.64 ps=32.58 pd=32.58
@@ -88,12 +92,13 @@ xmscmc2nn refreshcn p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12
 xmscmc2np refreshcn p2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * wire loads, met1 at 0.1 fF/um
+* the folding and mirror nodes carry the estimate for a drawn common-centroid pair and its guard rings
 cwiretail tail vss 6f
 cwiretailsrc tailsrc vss 4f
-cwirefolda folda vss 3f
-cwirefoldb foldb vss 3f
-cwiremirrora mirrora vss 3f
-cwiremirrorb mirrorb vss 3f
+cwirefolda folda vss 25f
+cwirefoldb foldb vss 25f
+cwiremirrora mirrora vss 25f
+cwiremirrorb mirrorb vss 25f
 cwiretopa topa vss 2f
 cwiretopb topb vss 2f
 cwireoutp outp vss 5f

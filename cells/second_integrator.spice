@@ -22,6 +22,11 @@ xcsn1 nearn farn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin1 sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin2 sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
+* 0.2 pF across the outputs for the differential phase margin of the hold phase, where
+* only ci2 and the comparator load the ota. the two caps face opposite ways to balance the bottom plates
+xcloadp outp outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcloadn outn outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * the p half sums into the inverting side of outp
 xota sumn sump outp outn vcm ib cm cm p1 p1b p2 p2b vdd vss ota
 .ends second_integrator

@@ -119,3 +119,139 @@ Undecided bits in the loop
 Solver tolerance in the comparator bench
    At reltol 1e-3 node voltages are held to about 1.6 mV, and sub-millivolt
    decisions came out wrong. The comparator bench sets reltol 1e-4.
+
+OTA noise and margin
+--------------------
+
+The OTA's input-referred noise in the signal band is 1/f noise, and most of it
+comes from the recycling mirrors. Each mirror's noise current reaches the
+opposite folding node multiplied by the 1:3 ratio, while the signal gain is
+only four times one input device's gm. With the first-cut sizes the noise
+bench read 244.9 nV/rtHz at 1 kHz at tt, and ngspice's device contributions
+at 1 kHz (``noise`` over a single point, then ``print all`` in the noise
+plot) gave these shares of the output noise power: xm3a/b 66.6%, xm4a/b
+23.3%, the four input devices 9.8% and every other device less than 0.5%.
+
+The kit's nfet_01v8_lvt uses the unified BSIM4 flicker model, and at the
+mirror's 4.6 uA its drain noise falls with gate area and rises as gm/ID is
+lowered at a given pole. A long device at low gm/ID is therefore the wrong
+way to a quiet mirror here. A wide, short device in weak inversion gives the
+least noise for a given pole. The mirror pole lies near a quarter of the
+device's fT, because the mirror node carries xm3, the three times larger
+gate of xm4, the drain of an input device and the wire. The table gives
+single diode-connected devices at tt.
+
+========== ============= =============================== ===================
+W/L (um)   gm/ID (1/V)   drain noise at 1 kHz (pA/rtHz)  gm/(2 pi Cgg) (MHz)
+========== ============= =============================== ===================
+3/0.75     16.4          12.6                            1110
+6/1        18.3          8.3                             468
+4/2        13.1          7.9                             231
+8/1.5      17.8          6.3                             223
+24/0.75    23.1          4.8                             220
+1/4        4.6           11.7                            153
+8/2        16.5          5.7                             151
+32/0.75    23.6          4.2                             172
+========== ============= =============================== ===================
+
+With 25 fF of wire on the folding and mirror nodes, the estimate for a drawn
+common-centroid pair with its guard rings, the first-cut OTA kept 43.5
+degrees of differential margin at ff_cold, in the second integrator's hold
+phase. That network has the highest feedback factor and the lightest load,
+because only Ci2 and the comparator face the OTA. Two changes restore the
+margin there. Input devices at l = 2 have a lower gm/ID, and their larger
+gates (0.55 pF a side) lower the feedback factor of both hold phases. A
+0.2 pF load across the second integrator's outputs then brings that
+network's crossover from about 50 to 28 MHz at ff_cold. The first
+integrator needs no load because Cs2 already loads it in its hold phase.
+The load is placed at the integrator level so that the OTA cell keeps its
+device list. Narrower n cascodes (xm5a/b at 8/0.5) gained only 2.4 degrees
+for 0.8 dB of gain and were not kept.
+
+Attempts
+   Each attempt was judged by running the held ota_ac and noise decks again
+   with the candidate OTA in place of the first-cut one, at the first-cut
+   clocked operating point. On the unchanged circuit this reproduces the
+   benches exactly, and for attempt 5 it came within 0.1 degree and
+   0.1 nV/rtHz of the benches run afterwards on the chosen sizes. Noise is at tt, gain and
+   margins are the worst of the four networks at ff_cold, and swing_v comes
+   from ``ota_swing`` at ss_cold without mismatch on a copy of the tree with
+   the candidate's sizes. Every attempt has the 25 fF wire loads. Sizes are
+   W/L in um of each device, with the finger count where there is more than
+   one.
+
+   ======= =========== ====================== ========== ========= ======== ========= ========= ========
+   Attempt xm1a to     xm3a/b, xm4a/b         Load on    Noise     Gain     Margin    Margin    swing_v
+           xm2b                               second     (nV/rtHz) (dB)     diff      cm        (V)
+                                              integrator                    (deg)     (deg)
+   ======= =========== ====================== ========== ========= ======== ========= ========= ========
+   0       24/1        3/0.75, 9/0.75 nf 3    none       244.9     69.19    43.5      73.2      0.853
+   1       24/2        3/0.75, 9/0.75 nf 3    none       289.4     67.79    52.0      66.8      0.854
+   2       48/2        6/1, 18/1 nf 3         none       170.5     69.06    48.7      64.6      0.865
+   3       48/2        8/1.5, 24/1.5 nf 3     0.2 pF     133.6     69.57    55.0      63.6      0.872
+   4       48/2        8/2, 24/2 nf 3         0.2 pF     121.5     69.82    50.8      63.5      0.876
+   5       48/2        24/0.75 nf 4,          0.2 pF     105.2     67.67    53.6      64.8      0.853
+                       72/0.75 nf 12
+   6       48/2        32/0.75 nf 4,          0.2 pF     95.5      67.53    50.4      64.8      0.854
+                       96/0.75 nf 12
+   ======= =========== ====================== ========== ========= ======== ========= ========= ========
+
+   Attempt 0 is the first cut with the new wire loads. Attempt 1 bought
+   margin but lost noise, because the mirror noise is referred through a
+   lower input gm. Attempt 2 showed that the second integrator's hold phase
+   needs a load once the mirror grows. In attempt 2 that load was swept over
+   0.1, 0.2 and 0.3 pF across the outputs (56.9, 62.5 and 66.4 degrees).
+   Attempts 3 and 4 follow the long-mirror route and attempts 5 and 6 the
+   wide one, which is quieter for the same margin. At ff_hot attempts 3 to 5
+   came within 2 degrees of their ff_cold margins.
+
+Chosen sizes
+   Attempt 5 is kept, with each input device drawn as four fingers of 12 um.
+
+   =================== ======================================= ==============================
+   Devices             Size                                    Reason
+   =================== ======================================= ==============================
+   xm1a/b, xm2a/b      w = 48, l = 2, nf = 4                   pair noise and hold-phase
+                                                               feedback factor
+   xm3a/b              w = 24, l = 0.75, nf = 4                least drain noise for a mirror
+                                                               pole near 48 MHz at tt
+   xm4a/b              w = 72, l = 0.75, nf = 12               the same 6 um fingers as xm3
+   second integrator   two 7 x 7 um MIM capacitors across the  hold-phase margin
+                       outputs, facing opposite ways (0.2 pF)
+   =================== ======================================= ==============================
+
+   Attempt 6 was 10% quieter but left 50.4 degrees at ff_cold, too close to
+   the 50-degree target for a layout that is not extracted yet. The noise at
+   1 kHz is now 105.2 nV/rtHz at tt, with the mirrors at 81% of the output
+   noise power, the input devices at 17% and the output sources at 2%. The
+   larger input gates raise the first integrator's noise gain,
+   (Cs1 + Ci1 + Cin)/Cs1, from 3.07 to 3.28, which is small against the fall
+   of the OTA's own noise. The bias currents are unchanged, and the loop
+   draws 186.7 uW at tt with xin = 0 (183.9 uW with the first-cut sizes).
+
+   The stretch target of 60 nV/rtHz is not reached. The mirrors would need
+   about a sixth of their present noise power, which takes roughly nine
+   times their gate area and puts the mirror pole near 5 MHz, far below the
+   hold-phase crossovers of 20 to 30 MHz. Load capacitance that pushed every
+   crossover below such a pole would leave the first integrator fewer than
+   two of the seven time constants that 0.1% settling needs.
+
+Figures of the chosen sizes
+   From ``signoff sim signoff/vesdm2.toml BENCH --corner CORNER`` on the
+   schematic, each network's worst value.
+
+   ========= ========= ========= ========= =========== ========= ==============
+   Corner    Gain      Margin    Margin    Noise at    White     flicker_k
+             (dB)      diff      cm        1 kHz       floor     (V^2)
+                       (deg)     (deg)     (nV/rtHz)   (nV/rtHz)
+   ========= ========= ========= ========= =========== ========= ==============
+   tt        67.57     54.9      61.1      105.2       34.7      1.11e-11
+   ss_cold   67.22     55.2      65.5      84.3        24.3      7.23e-12
+   ss_hot    66.76     54.2      58.6      115.0       42.3      1.29e-11
+   ff_cold   67.67     53.7      64.8      90.2        25.6      8.34e-12
+   ff_hot    67.60     52.3      58.9      122.3       44.2      1.47e-11
+   ========= ========= ========= ========= =========== ========= ==============
+
+   Settling error is 0.00014% at ss_cold and 0.00024% at ss_hot. At ss_cold
+   ota_swing gives 67.09 dB and 0.853 V without mismatch, and 66.54 to
+   67.42 dB and 0.864 to 0.881 V over four mismatch samples.

@@ -1,0 +1,63 @@
+"""White floor and 1/f coefficient of a noise density, S(f) = white^2 + flicker_k / f."""
+
+import numpy as np
+
+WHITE_BAND = (0.5e6, 5e6)
+FLICKER_BAND = (100.0, 2e3)
+FLATNESS = 1.05
+MIN_POINTS = 3
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def _band(freq, density, band):
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise SpectrumError("freq and density must be equal vectors of two or more points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise SpectrumError("nan or inf in the spectrum")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise SpectrumError("frequencies must be positive and increasing")
+    if np.any(density <= 0):
+        raise SpectrumError("the density must be positive")
+    low, high = band
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < MIN_POINTS:
+        raise SpectrumError(f"fewer than {MIN_POINTS} points from {low:.3g} to {high:.3g} Hz "
+                            f"(the sweep covers {freq[0]:.3g} to {freq[-1]:.3g} Hz)")
+    return freq[inside], density[inside]
+
+
+def white_floor(freq, density, band=WHITE_BAND, flatness=FLATNESS):
+    """Rms of the density over band, which must be flat within flatness (max/min)."""
+    if band[0] < 100e3:
+        raise SpectrumError(f"a white band from {band[0]:.3g} Hz reaches into the 1/f region")
+    _, values = _band(freq, density, band)
+    spread = values.max() / values.min()
+    if spread > flatness:
+        raise SpectrumError(f"the density changes {spread:.3f} times from {band[0]:.3g} to "
+                            f"{band[1]:.3g} Hz, which is not a white floor")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def flicker_coefficient(freq, density, white, band=FLICKER_BAND):
+    """flicker_k of S(f) = white^2 + flicker_k / f, in the square of the density's unit times Hz.
+
+    The fit minimizes the relative error of S over band, so that every point
+    of a spectrum falling over decades weighs the same.
+    """
+    values_freq, values = _band(freq, density, band)
+    if not (np.isfinite(white) and white >= 0):
+        raise SpectrumError(f"white floor {white!r} is not a non-negative number")
+    power = values ** 2
+    excess = power - white ** 2
+    inverse = 1.0 / values_freq
+    weight = 1.0 / power ** 2
+    flicker = float(np.sum(weight * inverse * excess) / np.sum(weight * inverse ** 2))
+    if not flicker > 0:
+        raise SpectrumError(f"no 1/f excess over the white floor from {band[0]:.3g} to "
+                            f"{band[1]:.3g} Hz")
+    return flicker
