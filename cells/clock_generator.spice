@@ -1,24 +1,27 @@
 .subckt clock_generator clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
+* nfets wider than 0.5 um are split into fingers of 0.5 um or less, because wider fingers of
+* nfet_01v8 at l 0.15 take about four times the newton iterations at ff -55 c
+
 * clock input
 * n 1 p 2.5, 0.23 ns into 20 fF, delays ss_cold
-xiclknn clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xiclknn clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
 xiclknp clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xiclkpn clock_p clock_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xiclkpn clock_p clock_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
 xiclkpp clock_p clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 * phase 1 gate
 * the nor takes its feedback from the end of the phase 2 non-overlap delay, so phi1
 * rises only after p2d has fallen
 * n 1 p 3, 0.29 ns rising into 20 fF, delays ss_cold
-xnor1na phase1_gate clock_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnor1nb phase1_gate feedback2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnor1na phase1_gate clock_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
+xnor1nb phase1_gate feedback2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
 xnor1pa nor1_stack clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xnor1pb phase1_gate feedback2 nor1_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * phase buffers
 * output n 0.5 p 1.8 for about 140 fF of switch gates, 1.2 ns into 200 fF, delays ss_cold
 * a large gate loads 27 fF and a small one 7 fF (gate charge at tt)
-xi1gaten phase1_gate_n phase1_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xi1gaten phase1_gate_n phase1_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
 xi1gatep phase1_gate_n phase1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 xi1midn p1_mid phase1_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xi1midp p1_mid phase1_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -39,8 +42,8 @@ xi1slown delay1_mid delay1_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as
 xi1slowp delay1_mid delay1_slow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xi1endn delay1_end delay1_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xi1endp delay1_end delay1_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnand1na p1d_drive phase1_gate_n nand1_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnand1nb nand1_stack delay1_end vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnand1na p1d_drive phase1_gate_n nand1_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
+xnand1nb nand1_stack delay1_end vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
 xnand1pa p1d_drive phase1_gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xnand1pb p1d_drive delay1_end vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
@@ -65,13 +68,13 @@ xi1foutn feedback1 feedback1_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xi1foutp feedback1 feedback1_slow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * phase 2 gate
-xnor2na phase2_gate clock_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnor2nb phase2_gate feedback1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnor2na phase2_gate clock_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
+xnor2nb phase2_gate feedback1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
 xnor2pa nor2_stack clock_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xnor2pb phase2_gate feedback1 nor2_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * phase buffers
-xi2gaten phase2_gate_n phase2_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xi2gaten phase2_gate_n phase2_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
 xi2gatep phase2_gate_n phase2_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
 xi2midn p2_mid phase2_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xi2midp p2_mid phase2_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -89,8 +92,8 @@ xi2slown delay2_mid delay2_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as
 xi2slowp delay2_mid delay2_slow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xi2endn delay2_end delay2_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xi2endp delay2_end delay2_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnand2na p2d_drive phase2_gate_n nand2_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnand2nb nand2_stack delay2_end vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnand2na p2d_drive phase2_gate_n nand2_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
+xnand2nb nand2_stack delay2_end vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 as=0.29 ad=0.29 ps=3.16 pd=3.16
 xnand2pa p2d_drive phase2_gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xnand2pb p2d_drive delay2_end vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
