@@ -2,7 +2,7 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup tables loop test signoff clean
+.PHONY: setup tables loop test signoff layout clean
 
 setup: $(VENV)/installed
 
@@ -23,6 +23,10 @@ test: setup
 
 signoff: setup
 	signoff run signoff/vesdm2.toml
+
+layout: setup
+	mkdir -p build/gds
+	python3 layout/ota.py build/gds/ota.gds
 
 clean:
 	rm -rf build

@@ -90,21 +90,4 @@ xmscmc2pn refreshcp p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12
 xmscmc2pp refreshcp p2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmscmc2nn refreshcn p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmscmc2np refreshcn p2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-
-* wire loads, met1 at 0.1 fF/um
-* the folding and mirror nodes carry the estimate for a drawn common-centroid pair and its guard rings
-cwiretail tail vss 6f
-cwiretailsrc tailsrc vss 4f
-cwirefolda folda vss 25f
-cwirefoldb foldb vss 25f
-cwiremirrora mirrora vss 25f
-cwiremirrorb mirrorb vss 25f
-cwiretopa topa vss 2f
-cwiretopb topb vss 2f
-cwireoutp outp vss 5f
-cwireoutn outn vss 5f
-cwirevcasn vcasn vss 3f
-cwirevcasp vcasp vss 3f
-cwirecmref cmref vss 3f
-cwiretopr topr vss 1f
 .ends ota
