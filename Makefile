@@ -2,7 +2,7 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup tables loop test signoff layout clean
+.PHONY: setup tables loop test signoff layout crossings mismatch clean
 
 setup: $(VENV)/installed
 
@@ -21,12 +21,26 @@ loop: setup
 test: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: layout
+	signoff run signoff/ota.toml
 	signoff run signoff/vesdm2.toml
 
 layout: setup
 	mkdir -p build/gds
 	python3 layout/ota.py build/gds/ota.gds
+	signoff extract signoff/ota.toml ota
+	python3 scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
+
+CORES ?= 4
+CROSSINGS := ff_hot_low_supply,ff_cold_low_supply,ss_hot_low_rc,ff_cold_high_rc
+
+crossings: layout
+	signoff sim sweeps/sweeps.toml clock_generator comparator ota_ac settling startup loop_dc \
+		--corner $(CROSSINGS) -j $(CORES) --out build/crossings
+
+mismatch: layout
+	signoff sim sweeps/sweeps.toml comparator --samples 40 -j $(CORES) --out build/mismatch_comparator
+	signoff sim sweeps/sweeps.toml settling --corner ss_cold --samples 5 -j $(CORES) --out build/mismatch_settling
 
 clean:
 	rm -rf build

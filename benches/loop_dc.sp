@@ -3,12 +3,32 @@ vesdm2 loop with a dc input
 vsupply supply 0 {vdd}
 vclk clksrc 0 pulse({vdd} 0 499.5n 1n 1n 499n 1u)
 
-.options method=gear klu chgtol=1e-13 reltol=1e-4
+* breakpoints every 100 ps around each comparator decision, which keep gear's steps near
+* the latch's regeneration time constant. a short first run finds the decision moment of
+* the corner, and the source stands apart from the circuit
+.param pace=10n
+vpace pace 0 pwl(0 0 {pace-1.0n} 0 {pace-0.9n} 1 {pace-0.8n} 0 {pace-0.7n} 1 {pace-0.6n} 0
++ {pace-0.5n} 1 {pace-0.4n} 0 {pace-0.3n} 1 {pace-0.2n} 0 {pace-0.1n} 1 {pace+0.0n} 0
++ {pace+0.1n} 1 {pace+0.2n} 0 {pace+0.3n} 1 {pace+0.4n} 0 {pace+0.5n} 1 {pace+0.6n} 0
++ {pace+0.7n} 1 {pace+0.8n} 0 {pace+0.9n} 1 {pace+1.0n} 0 {pace+1.1n} 1 {pace+1.2n} 0
++ {pace+1.3n} 1 {pace+1.4n} 0 {pace+1.5n} 1 1u 0) r=0
+rpace pace 0 1meg
+
+* chgtol 1e-15 holds the truncation error of the femtofarad latch nodes
+.options method=gear klu reltol=1e-4 chgtol=1e-15
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(bit) i(vsupply)
-tran 5n 256u
-wrdata loop.txt v(clk) v(bit) i(vsupply)
+save v(xdut.p1) v(xdut.p1b)
+tran 1n 2.5u 0 1n
+let strobe = v(xdut.p1) - v(xdut.p1b)
+meas tran decision when strobe=0 rise=2
+let moment = decision - 2u
+alterparam pace = $&moment
+reset
+save v(clk) v(bit) i(vsupply) v(xdut.p1) v(xdut.y2p) v(xdut.y2n)
+tran 5n 256u 0 20n
+let y2 = v(xdut.y2p) - v(xdut.y2n)
+wrdata loop.txt v(clk) v(bit) i(vsupply) v(xdut.p1) y2
 .endc
 .end

@@ -73,7 +73,7 @@ def run(folder, name, body):
     deck = folder / f"{name}.sp"
     deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{body}.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=1800, env=dict(os.environ, ROOT=str(Path.cwd())))
+                            text=True, env=dict(os.environ, ROOT=str(Path.cwd())))
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):

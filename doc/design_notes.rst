@@ -88,14 +88,6 @@ Oversized clock buffers
 Simulation
 ----------
 
-Loop run time
-   A transient step of 2 ns also capped ngspice's internal step at 2 ns, and a
-   loop run took 2.2 CPU-s a clock. A 20 ns step, KLU and chgtol = 1e-13 cut
-   that to 0.54 CPU-s a clock, before the undecided bits below forced a 5 ns
-   ceiling and reltol = 1e-4 (1.6 CPU-s a clock at tt, run B of the README).
-   A loop run at ff_cold costs 1.8 times one at tt (run E), from more Newton
-   iterations a time point and more time points; the cause is not found.
-
 Undecided bits in the loop
    Both sign-off runs with reltol 1e-3 found a bit held near vdd/2 through a
    whole phi1 (tt, xin = 0, at 118.5 us and at 140.5 us). A rerun of such a
@@ -115,6 +107,42 @@ Undecided bits in the loop
    still leave the first decision undecided, so the measurement accepts an
    undecided bit in the 32 start-up clocks before the window and fails on one
    inside it.
+   The settings in "Decisions against the comparator input" below replace these.
+
+Newton iterations at ff_cold
+   A loop run at ff_cold cost twice as much as one at tt because every time
+   point took about 17 Newton iterations against 5 at the other corners. The
+   clock generator alone showed the same count (17.8 against 4.7 at tt over
+   16 us), and an inverter chain narrowed it to the kit's nfet_01v8 at l 0.15
+   with fingers of 0.65 um or wider at ff, -55 C (11.7 iterations a point at
+   w 1, 3.0 at w 0.5, 3.1 at 0.42). nfet_01v8_lvt behaves the same from
+   about 0.5 um up. Tolerances, gmin, bypass and the integration method did
+   not change the count. The logic nfets of the clock generator and the
+   comparator are now split into fingers of 0.5 um or less at the same total
+   width, which brought the clock generator to 4.6 iterations a point at
+   ff_cold and the loop to 7.6. The clock and comparator figures moved by
+   less than 0.1 ns and 0.002 mV. The lvt switches and the OTA keep their
+   sizes, since their devices are wider than any finger count would make
+   practical.
+
+Decisions against the comparator input
+   With gear, reltol 1e-3 and chgtol 1e-13 a loop run at tt took 9 of 64
+   decisions against the sign of the comparator's input, one of them with
+   +375 mV on it. chgtol bounds the truncation error of every capacitor's
+   charge from below, and 1e-13 C is 20 V on the 5 fF latch nodes of the
+   StrongARM, so nothing held the step while the latch regenerated. Gear
+   then took a whole decision in one step of 50 to 450 ps against a
+   regeneration time constant of about 15 ps, and the latch settled either
+   way. reltol 1e-4 with a 5 ns ceiling, the first cut's setting, still took
+   2 to 3 decisions of 64 wrongly at ff_cold. Short steps forced by a
+   breakpoint source around the decision helped only where the window sat on
+   the decision exactly, and the decision moved by up to 1 ns from clock to
+   clock at reltol 1e-3. chgtol 1e-15 (0.2 V on such a node) lets the
+   truncation error shorten the steps only while the latch moves, and took
+   every decision of 64 clocks at tt and at ff_cold right. The loop deck uses
+   gear, reltol 1e-3, chgtol 1e-15 and a 20 ns ceiling, and the loop
+   measurement fails a run in which a decision disagrees with a comparator
+   input larger than 2 mV.
 
 Solver tolerance in the comparator bench
    At reltol 1e-3 node voltages are held to about 1.6 mV, and sub-millivolt

@@ -84,3 +84,84 @@ checked against the first cut's benches.
      - ota_swing fails its run when swing_v is below 0.55 V, in every one of
        the 40 samples.
      - ota_swing, ota_gain_mismatch row.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, waveforms and a CI run on a
+clean clone, with single benches rerun at three crossings of the ranges. The
+findings below are numbered within this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The held phi2 decks of noise and ota_ac left the SR latch at its
+       balanced point at every corner (bit = bitb = 0.97 V at tt), so both
+       DAC switches of each far plate were half on. At ss_cold the latch's
+       1/f noise reached the first integrator through them and read as
+       2962 nV/rtHz.
+     - serious
+     - The held decks seed every net of the modulator, the logic included,
+       from the clocked run, and fail where bit, bitb, dp, dpb, dn or dnb lies
+       more than 50 mV from a rail or where a far plate has other than one
+       DAC switch closed in phi2.
+     - ota_ac and noise at every corner print logic_rail_mv (0.01 mV).
+   * - 2
+     - The loop at ss, 1.6 V, 125 C with res and cap low read 2.42% FS at
+       xin = -0.5 from four wrong or late decisions, one with +22.5 mV on the
+       comparator. The solver settings had been checked at one corner only.
+     - serious
+     - chgtol 1e-15 makes the step follow the latch while it regenerates
+       (see the design notes, Decisions against the comparator input), and
+       the loop measurement fails a run in which a decision disagrees with a
+       comparator input above 2 mV.
+     - loop_dc at every corner and at the crossings; the settings against a
+       tight run (README, Simulation settings).
+   * - 3
+     - CI cost 170 CPU-minutes, and a loop run at ff_cold twice one at tt.
+     - serious
+     - The cause at ff_cold was the kit's nfet_01v8 at l 0.15 with wide
+       fingers, and the logic nfets are now fingered at 0.5 um. The
+       extracted OTA is simulated with its fingers merged.
+     - CPU per bench and of the whole CI in the README.
+   * - 4
+     - The recycling mirrors and the input pairs set the OTA's 1/f noise,
+       about 17 uV rms in band at 250 nV/rtHz.
+     - serious
+     - Wider mirror fingers at l 0.75 and larger input pairs bring the noise
+       at 1 kHz to 84 to 122 nV/rtHz over the corners. The 60 nV/rtHz stretch
+       row stays out of reach.
+     - noise at every corner; attempts in the design notes.
+   * - 5
+     - The differential margin was 49.4 deg at ff_cold with 3 fF of wire on
+       the folding and mirror nodes, and a drawn pair adds 20 to 25 fF.
+     - serious
+     - 25 fF estimates on those nodes before drawing, and 0.2 pF across the
+       second integrator's outputs. The drawn cell carries 40 to 45 fF there.
+     - ota_ac on the extraction at every corner.
+   * - 6
+     - The planned noise model took the OTA's white noise at its density,
+       while its sampled in-band part is about 20 times larger.
+     - serious
+     - The noise bench prints the white floor and the 1/f coefficient
+       separately for the model.
+     - The model's white-noise test comes with the model.
+   * - 7
+     - stimulus.run killed a deck after 1800 s, a time-out in seconds that
+       fails a correct run on a slower machine.
+     - minor
+     - The time-outs are gone; signoff's own limit governs every run.
+     - 
+
+Checked and not held: the swing bench's reltol of 1e-3 was suspected of
+hiding the small input step between +-0.5 V outputs, but two samples at
+ss_cold gave the same gain and swing_v to four digits at reltol 1e-5. The
+comparator at the failing crossing decides +-1 mV in 0.93 ns with 0.06 mV of
+hysteresis, so finding 2 is not a comparator fault.

@@ -48,7 +48,7 @@ def run(deck_text, folder, name):
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=900)
+                            capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower().replace("errors: 0", ""):
         raise RuntimeError(f"ngspice failed on {deck}, see {name}.log")

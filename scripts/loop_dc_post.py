@@ -27,13 +27,20 @@ def main():
     vdd = number("SIGNOFF_VDD")
     xin = number("SIGNOFF_XIN")
 
-    time, (clk, bit, current) = measure.read_wrdata(folder / "loop.txt",
-                                                    ["v(clk)", "v(bit)", "i(vsupply)"])
+    time, (clk, bit, current, strobe, difference) = measure.read_wrdata(
+        folder / "loop.txt", ["v(clk)", "v(bit)", "i(vsupply)", "v(xdut.p1)", "y2"])
     # start-up clocks before the window may hold an undecided bit
     bits = measure.sample_bits(time, clk, bit, vdd, settling=measure.MIN_BITS - measure.WINDOW)
     if bits.size < measure.MIN_BITS:
         raise measure.MeasureError(f"{bits.size} clock periods, the bench needs {measure.MIN_BITS}")
     mean = measure.windowed_mean(bits)
+
+    # a decision against the comparator's input is the solver's, not the circuit's
+    wrong = measure.wrong_decisions(time, clk, strobe, difference, bits, vdd)
+    if wrong:
+        index, millivolts = wrong[0]
+        raise measure.MeasureError(f"{len(wrong)} decisions disagree with the comparator input, "
+                                   f"the first in clock {index} with {millivolts:+.2f} mV")
 
     # power window opens at the rising edge of the first windowed period
     falling = measure.crossings(time, clk, vdd / 2, falling=True)

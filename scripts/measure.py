@@ -110,6 +110,38 @@ def sample_bits(time, clk, bit, vdd, settling=0):
     return np.where(undecided, 0, np.where(levels > vdd / 2, 1, -1))
 
 
+DECISION_MV = 2.0
+
+
+def wrong_decisions(time, clk, strobe, difference, bits, vdd, threshold_mv=DECISION_MV):
+    """Decisions that disagree with the comparator's input, as (index, mV).
+
+    bits[k] is the bit sampled at the k-th falling edge of clk; its decision
+    was taken at the last rise of the comparator clock (strobe) before that
+    edge, where difference is the comparator's differential input.  Undecided
+    bits (0) and inputs within threshold_mv are not judged.
+    """
+    arrays = [np.asarray(array, dtype=float) for array in (time, clk, strobe, difference)]
+    time, clk, strobe, difference = arrays
+    bits = np.asarray(bits)
+    _finite(time, clk, strobe, difference, vdd, threshold_mv)
+    if not (time.shape == clk.shape == strobe.shape == difference.shape) or time.size < 2:
+        raise MeasureError("time, clk, strobe and difference must be equal vectors of two or more points")
+    edges = crossings(time, clk, vdd / 2, falling=True)
+    if edges.size != bits.size:
+        raise MeasureError(f"{bits.size} bits for {edges.size} falling clock edges")
+    rises = crossings(time, strobe, vdd / 2, falling=False)
+    wrong = []
+    for index, (edge, bit) in enumerate(zip(edges, bits)):
+        before = rises[rises < edge]
+        if before.size == 0 or bit == 0:
+            continue
+        millivolts = 1e3 * float(np.interp(before[-1], time, difference))
+        if abs(millivolts) > threshold_mv and np.sign(millivolts) != bit:
+            wrong.append((index, millivolts))
+    return wrong
+
+
 def windowed_mean(bits):
     bits = np.asarray(bits, dtype=float)
     if bits.size < MIN_BITS:
@@ -308,3 +340,15 @@ def swing_figures(vout, vin, limit_db=54.0, span=0.5):
                                f"{side} end of the sweep ({v[-1] if v.size else 0:.3f} V)")
         swings.append(swing)
     return float(gain_db), float(min(swings))
+
+
+def input_offset(vout, vin):
+    """Differential input at zero differential output, from the samples around it."""
+    vout, vin = np.asarray(vout, dtype=float), np.asarray(vin, dtype=float)
+    _finite(vout, vin)
+    if vout.shape != vin.shape or vout.size < 5:
+        raise MeasureError("vout and vin must be equal vectors of five or more samples")
+    if not vout.min() < 0 < vout.max():
+        raise MeasureError(f"samples cover {vout.min():.3f} to {vout.max():.3f} V, not zero")
+    order = np.argsort(vout, kind="stable")
+    return float(_vin_at(vout[order], vin[order], 0.0))

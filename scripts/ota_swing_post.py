@@ -18,6 +18,7 @@ def main():
     gain_db, swing_v = measure.swing_figures(vout, vin)
     print(f"gain_db = {gain_db:.6g}")
     print(f"swing_v = {swing_v:.6g}")
+    print(f"offset_mv = {1e3 * measure.input_offset(vout, vin):.6g}")
 
     # the first integrator swings +-0.55 V differential in the loop
     if swing_v < SWING_NEEDED_V:

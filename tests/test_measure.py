@@ -136,6 +136,58 @@ def test_sample_bits_allows_undecided_start_only():
             measure.sample_bits(time, clk, bit, 1.8, settling=settling)
 
 
+def decision_run(inputs_mv, bits, delay=3e-9):
+    """Clock, comparator clock and input for one decision a period."""
+    time, clk, strobe, difference = [], [], [], []
+    for k, millivolts in enumerate(inputs_mv):
+        start = k * 1e-6
+        for moment, level, clock in ((start, 0.0, 0.0), (start + 1e-9, 0.0, 1.8),
+                                     (start + delay, 0.0, 1.8), (start + delay + 1e-9, 1.8, 1.8),
+                                     (start + 0.5e-6, 1.8, 1.8), (start + 0.5e-6 + 1e-9, 0.0, 0.0)):
+            time.append(moment)
+            strobe.append(level)
+            clk.append(clock)
+            difference.append(millivolts * 1e-3)
+    time.append(len(inputs_mv) * 1e-6)
+    clk.append(0.0)
+    strobe.append(0.0)
+    difference.append(difference[-1])
+    return np.array(time), np.array(clk), np.array(strobe), np.array(difference), np.array(bits)
+
+
+def test_wrong_decisions_finds_the_disagreeing_bit():
+    run = decision_run([5.0, -5.0, 30.0, -0.5, 4.0], [1, -1, -1, 1, 1])
+    assert measure.wrong_decisions(*run, vdd=1.8) == [(2, pytest.approx(30.0))]
+
+
+def test_wrong_decisions_polarity():
+    run = decision_run([5.0, -5.0], [-1, 1])
+    assert [index for index, _ in measure.wrong_decisions(*run, vdd=1.8)] == [0, 1]
+
+
+def test_wrong_decisions_threshold_and_undecided():
+    run = decision_run([-1.9, 3.0, 2.1], [1, 0, -1])
+    assert measure.wrong_decisions(*run, vdd=1.8) == [(2, pytest.approx(2.1))]
+
+
+def test_wrong_decisions_reads_the_input_at_the_comparator_clock():
+    # the input moves after the decision, which must not count
+    time, clk, strobe, difference, bits = decision_run([5.0, 5.0], [1, 1])
+    difference[(time > 10e-9) & (time < 1e-6)] = -0.05
+    assert measure.wrong_decisions(time, clk, strobe, difference, bits, vdd=1.8) == []
+
+
+def test_wrong_decisions_rejects():
+    time, clk, strobe, difference, bits = decision_run([5.0, 5.0], [1, 1])
+    with pytest.raises(MeasureError, match="bits for"):
+        measure.wrong_decisions(time, clk, strobe, difference, bits[:1], vdd=1.8)
+    with pytest.raises(MeasureError, match="equal vectors"):
+        measure.wrong_decisions(time, clk, strobe[:-1], difference, bits, vdd=1.8)
+    difference[3] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        measure.wrong_decisions(time, clk, strobe, difference, bits, vdd=1.8)
+
+
 def test_windowed_mean_rejects_an_undecided_bit_in_the_window():
     with pytest.raises(MeasureError):
         measure.windowed_mean([0] * 32 + [1] * 223 + [0])
@@ -386,6 +438,7 @@ def test_loop_dc_post(tmp_path):
     (None, {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "cannot read"),
     ("loop_short.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "256"),
     ("loop_garbled.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "garbled"),
+    ("loop_wrong.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "clock 150 with +10.00 mV"),
 ])
 def test_loop_dc_post_fails(tmp_path, case, variables, message):
     if case:
@@ -398,7 +451,7 @@ def test_loop_dc_post_fails(tmp_path, case, variables, message):
 
 def test_loop_dc_post_unparsed_line(tmp_path):
     text = (CASES / "loop.txt").read_text()
-    (tmp_path / "loop.txt").write_text(text + "2.6e-04 0 ** -1e-4\n")
+    (tmp_path / "loop.txt").write_text(text + "2.6e-04 0 ** -1e-4 0 0\n")
     result = run_post("loop_dc_post.py", tmp_path, SIGNOFF_VDD="1.8", SIGNOFF_XIN="0")
     assert result.returncode != 0
     assert "not a number" in result.stderr
@@ -410,6 +463,8 @@ def test_ota_swing_post(tmp_path):
     figures = printed(result)
     assert figures["gain_db"] == pytest.approx(tanh_gain_db(0.8), abs=0.1)
     assert figures["swing_v"] == pytest.approx(tanh_swing(0.8), abs=0.01)
+    # the case has no offset, only 2 uV of noise on vin
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=0.005)
 
 
 def test_ota_swing_post_narrow_fails_after_printing(tmp_path):
@@ -464,3 +519,18 @@ def test_double_injection_rejects_unequal_sweeps():
         measure.double_injection(np.ones(3), np.ones(2))
     with pytest.raises(MeasureError):
         measure.double_injection(np.array([np.nan]), np.array([1.0]))
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -0.7e-3])
+def test_input_offset(offset):
+    vout = np.linspace(-0.8, 0.8, 41)
+    vin = -vout / 10 ** (66 / 20) + offset
+    assert measure.input_offset(vout, vin) == pytest.approx(offset, abs=1e-6)
+    assert measure.input_offset(vout[::-1], vin[::-1]) == pytest.approx(offset, abs=1e-6)
+
+
+def test_input_offset_rejects():
+    with pytest.raises(MeasureError, match="not zero"):
+        measure.input_offset(np.linspace(0.1, 0.8, 9), np.zeros(9))
+    with pytest.raises(MeasureError, match="nan"):
+        measure.input_offset(np.array([-1, -0.5, np.nan, 0.5, 1.0]), np.zeros(5))

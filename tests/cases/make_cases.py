@@ -26,16 +26,19 @@ def piecewise(points, grid):
     return np.interp(grid, times, values)
 
 
-def loop_case(name, periods, garbled_period=None):
-    """Clock, bit and supply current of an ideal loop run.
+def loop_case(name, periods, garbled_period=None, wrong_period=None):
+    """Clock, bit, supply current, comparator clock and input of an ideal loop run.
 
     The bit is low for the start-up periods and then repeats PATTERN, whose
     windowed mean is exactly 3/7 because its period divides 112. The bit
     changes 5 ns after each rising clock edge, as the comparator does. The
     supply draws 300 uA during start-up, then 100 uA plus a 5 pC spike as the
-    bit changes in every period (105 uA mean).
+    bit changes in every period (105 uA mean). The comparator clock follows
+    the clock by 3 ns, and its input is 20 mV of the bit's sign through each
+    period, or 10 mV of the other sign in wrong_period.
     """
     clk, bit, current = [(0.0, 0.0)], [], [(0.0, -300e-6)]
+    strobe, difference = [(0.0, 0.0)], []
     level = 0.0
     for k in range(periods):
         start = k * PERIOD
@@ -45,6 +48,11 @@ def loop_case(name, periods, garbled_period=None):
         if k == garbled_period:
             value = VDD / 2
         bit += [(start + 5e-9, level), (start + 6e-9, value)]
+        strobe += [(start + 3e-9, 0.0), (start + 3e-9 + EDGE, VDD),
+                   (start + PERIOD / 2 + 3e-9, VDD), (start + PERIOD / 2 + 3e-9 + EDGE, 0.0)]
+        sign = 1.0 if value > VDD / 2 else -1.0
+        input_level = -0.01 * sign if k == wrong_period else 0.02 * sign
+        difference += [(start + 1e-10, input_level), (start + PERIOD - 1e-10, input_level)]
         level = value
         if k == STARTUP_PERIODS:
             current += [(start - 1e-10, -300e-6), (start, -100e-6)]
@@ -53,9 +61,11 @@ def loop_case(name, periods, garbled_period=None):
     end = periods * PERIOD
     bit = [(0.0, 0.0)] + bit + [(end, level)]
     current.append((end, current[-1][1]))
-    grid = np.unique(np.concatenate([[p[0] for p in series] for series in (clk, bit, current)]))
-    write(name, ["time", "v(clk)", "v(bit)", "i(vsupply)"],
-          [grid, piecewise(clk, grid), piecewise(bit, grid), piecewise(current, grid)])
+    strobe.append((end, 0.0))
+    series = (clk, bit, current, strobe, difference)
+    grid = np.unique(np.concatenate([[p[0] for p in points] for points in series]))
+    write(name, ["time", "v(clk)", "v(bit)", "i(vsupply)", "v(xdut.p1)", "y2"],
+          [grid] + [piecewise(points, grid) for points in series])
 
 
 def swing_case(name, saturation, samples=79, noise=2e-6, seed=7):
@@ -71,5 +81,6 @@ if __name__ == "__main__":
     loop_case("loop.txt", 256)
     loop_case("loop_short.txt", 8)
     loop_case("loop_garbled.txt", 256, garbled_period=200)
+    loop_case("loop_wrong.txt", 256, wrong_period=150)
     swing_case("swing.txt", 0.8)
     swing_case("swing_narrow.txt", 0.6)
