@@ -28,7 +28,7 @@ signoff: layout
 layout: setup
 	mkdir -p build/gds
 	python3 layout/ota.py build/gds/ota.gds
-	signoff extract signoff/ota.toml ota
+	signoff extract layout/extract.toml ota
 	python3 scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 
 CORES ?= 4
