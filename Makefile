@@ -2,7 +2,7 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup tables loop test signoff layout crossings mismatch clean
+.PHONY: setup tables loop test signoff gds layout crossings mismatch clean
 
 setup: $(VENV)/installed
 
@@ -25,9 +25,11 @@ signoff: layout
 	signoff run signoff/ota.toml
 	signoff run signoff/vesdm2.toml
 
-layout: setup
+gds: setup
 	mkdir -p build/gds
 	python3 layout/ota.py build/gds/ota.gds
+
+layout: gds
 	signoff extract layout/extract.toml ota
 	python3 scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
 

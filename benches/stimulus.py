@@ -62,6 +62,22 @@ def sources(decisions, inputs, clocks, long_phase=None):
     return text, starts
 
 
+LEAVES = ("ota", "comparator", "clock_generator", "transmission_gate_large",
+          "transmission_gate_small", "dac_control", "bias")
+
+
+def fixture_cells(netlist):
+    """Includes for the leaf cells that the sign-off netlist leaves out.
+
+    The ota's own configuration brings only the drawn ota, and the rest of the
+    modulator is its test fixture, taken from the schematics.
+    """
+    defined = {name.lower() for name in
+               re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)}
+    return "".join(f".include {Path.cwd() / 'cells' / f'{cell}.spice'}\n"
+                   for cell in LEAVES if cell not in defined)
+
+
 def run(folder, name, body):
     """Run a deck that includes the corner header and the cells."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -71,7 +87,7 @@ def run(folder, name, body):
     folder = Path(folder)
     body = body.replace("$ROOT", str(Path.cwd()))
     deck = folder / f"{name}.sp"
-    deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{body}.end\n")
+    deck.write_text(f"{name}\n.include {header}\n.include {netlist}\n{fixture_cells(netlist)}{body}.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                             text=True, env=dict(os.environ, ROOT=str(Path.cwd())))
     log = result.stdout + result.stderr

@@ -133,16 +133,43 @@ Decisions against the comparator input
    StrongARM, so nothing held the step while the latch regenerated. Gear
    then took a whole decision in one step of 50 to 450 ps against a
    regeneration time constant of about 15 ps, and the latch settled either
-   way. reltol 1e-4 with a 5 ns ceiling, the first cut's setting, still took
-   2 to 3 decisions of 64 wrongly at ff_cold. Short steps forced by a
-   breakpoint source around the decision helped only where the window sat on
-   the decision exactly, and the decision moved by up to 1 ns from clock to
-   clock at reltol 1e-3. chgtol 1e-15 (0.2 V on such a node) lets the
-   truncation error shorten the steps only while the latch moves, and took
-   every decision of 64 clocks at tt and at ff_cold right. The loop deck uses
-   gear, reltol 1e-3, chgtol 1e-15 and a 20 ns ceiling, and the loop
-   measurement fails a run in which a decision disagrees with a comparator
-   input larger than 2 mV.
+   way. The settings tried are below, each a plain ngspice run of the loop
+   deck for 64 clocks at xin = 0.5 with the first-cut OTA and the fingered
+   logic, on this machine beside other runs, so the CPU figures compare only
+   with each other.
+
+   ========================================== ========= ======== ========= =========
+   Settings (all gear and KLU)                Points a  CPU-s,   Wrong     Wrong
+                                              clock     64 clks  at tt     at ff_cold
+   ========================================== ========= ======== ========= =========
+   reltol 1e-3, chgtol 1e-13, 20 ns           111       37       11        8
+   reltol 1e-4, chgtol 1e-13, 5 ns (first     384       97                 2
+   cut)
+   reltol 1e-4, chgtol 1e-13, 20 ns           253       85                 2
+   reltol 1e-3, chgtol 1e-14, 20 ns           200       61       4         6
+   reltol 1e-3, chgtol 3e-15, 20 ns           290       82       0         1
+   reltol 1e-3, chgtol 1e-15, 20 ns           375       96       0         0
+   reltol 1e-3, chgtol 1e-13, 20 ns,          231       58       0         2
+   breakpoints every 100 ps around the
+   decision
+   reltol 1e-4, chgtol 1e-13, 20 ns, the      354       89                 0
+   same breakpoints
+   ========================================== ========= ======== ========= =========
+
+   Breakpoints placed by a fixed time missed the decision at reltol 1e-3,
+   where it moved by up to 1 ns from clock to clock, and helped at reltol
+   1e-4, where it stays within 0.13 ns. With the drawn OTA the runs at
+   reltol 1e-3 and chgtol 1e-15 over 256 clocks still took one decision
+   wrongly at ss_hot (+39 mV, a 159 ps step over the regeneration) and at
+   ff_cold the SR latch flipped as the clock fell, 490 ns after a right
+   decision. The loop deck therefore uses gear, reltol 1e-4, chgtol 1e-15
+   and a 20 ns ceiling, with breakpoints every 100 ps from 1 ns before to
+   1.5 ns after the comparator's clock rises. A first run of 2.5 us with a
+   1 ns ceiling finds that moment at the corner, and the main run takes it
+   through alterparam. The loop measurement fails a run in which a decision
+   disagrees with a comparator input of more than 2 mV. These settings cost
+   about three times the first cut's loop run (README, Simulation settings
+   and CPU time).
 
 Solver tolerance in the comparator bench
    At reltol 1e-3 node voltages are held to about 1.6 mV, and sub-millivolt
