@@ -310,3 +310,19 @@ Figures of the chosen sizes
    Settling error is 0.00014% at ss_cold and 0.00024% at ss_hot. At ss_cold
    ota_swing gives 67.09 dB and 0.853 V without mismatch, and 66.54 to
    67.42 dB and 0.864 to 0.881 V over four mismatch samples.
+
+Cost of the extraction
+   The drawn OTA carries 40 fF of wiring on each folding node and 44.5 fF on
+   each mirror node, against the 25 fF estimates. On the extraction ota_ac
+   gave 67.11 dB, 58.75 degrees differential and 72.11 degrees common-mode
+   margin at tt, against 67.57 dB, 54.9 and 61.1 degrees on the schematic
+   with the estimates, and 67.08 dB, 56.61 and 74.60 degrees at ff_cold
+   against 67.67 dB, 53.7 and 64.8 degrees. The margins rose because the
+   wiring on the outputs and cmc loads the OTA more than the estimates did.
+   The noise at tt rose from 105.2 to 107.6 nV/rtHz, and the white floor from
+   34.7 to 35.5 nV/rtHz. Magic writes every finger as a device of its own,
+   236 devices for the schematic's 53, and a loop run with that netlist had
+   used about 14 CPU-minutes in 12 minutes without ending. With the fingers
+   merged (57 devices) a loop run took 686 CPU-s at tt at reltol 1e-3 and
+   chgtol 1e-15, about 1.8 times the first-cut OTA at the same settings.
+

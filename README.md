@@ -27,7 +27,52 @@ built yet.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from single benches run while the circuit was
+finished, each named by its run in the table after it. The OTA rows are judged
+on the extracted OTA, the others on transistors with the extracted OTA in
+both integrators, and the clock generator and comparator on their
+schematics. A whole CI run on a clean clone of the final commit was started
+but had not ended when this table was written, so the figures at the other
+corners and inputs, and the 40 mismatch samples, are not recorded here.
+Rows marked pending stand in `signoff/pending` with their reason.
+
+| Row | Limit | Figures | Runs | Status |
+|---|---|---|---|---|
+| dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt, xin = 0.5 | L | met at xin = 0.5; -0.5 and 0 not run here |
+| dc_mean | at most 2 % FS | 0 to 0.0316 % FS over the five corners at xin = 0.5 (worst ss_hot and ff_cold) | L | met at xin = 0.5; -0.5 and 0 not run here |
+| ota_gain | at least 60 dB | 67.11 dB at tt, 67.08 dB at ff_cold | X1, X2 | met on the extraction at those corners |
+| phase_margin_differential | at least 45 deg | 58.75 deg at tt, 56.61 deg at ff_cold | X1, X2 | met on the extraction at those corners |
+| phase_margin_common_mode | at least 45 deg | 72.11 deg at tt, 74.60 deg at ff_cold | X1, X2 | met on the extraction at those corners |
+| settling | at most 0.1 % | 0.00032 % at ss_cold | X3 | met on the extraction at ss_cold; ss_hot not run here |
+| ota_gain_mismatch | at least 54 dB | 66.52 dB at ss_cold without mismatch, swing_v 0.858 V | X4 | the 40 samples not run here |
+| sndr | at least 74 dB | | | pending: the model is not built |
+| power | at most 450 uW | 186.7 uW at tt, xin = 0.5 | L | the row's xin = 0 not run here |
+| model_agreement | at most 1 % FS | | | pending: the model is not built |
+| startup | at most 32 us | 6.0 us at tt | X5 | met at tt |
+| sndr_stretch | at least 80 dB | | | stretch, pending with the model |
+| input_noise | at most 60 nV/rtHz | 107.6 nV/rtHz at tt (white floor 35.5 nV/rtHz, flicker_k 1.16e-11 V^2) | X6 | stretch, missed |
+| clock_delay | 2 to 10 ns | 2.98 (ff_cold) to 6.72 ns (ss_hot) | C | met at every corner |
+| clock_nonoverlap | 3 to 20 ns | 5.09 (ff_cold) to 11.32 ns (ss_hot) | C | met at every corner |
+| comparator_hysteresis | at most 5 mV | 0.062 to 0.064 mV | C, M | met at every corner and at the four crossing corners |
+
+Runs:
+
+| Run | What was run | Where |
+|---|---|---|
+| L | `signoff sim signoff/vesdm2.toml loop_dc --corner C --at xin=0.5` at the five corners at once, on the loop deck of commit faa5904, each under `/usr/bin/time` | this machine, 2026-12-23, 8 cores, beside two other runs |
+| X1 | `signoff sim signoff/ota.toml ota_ac --corner tt` on commit 1cffd95 (merged extraction) | the same machine |
+| X2 | `signoff sim signoff/vesdm2.toml ota_ac --corner ff_cold` on commit 0a13570, on Magic's extraction before the fingers were merged | the same machine |
+| X3 to X6 | `signoff sim signoff/vesdm2.toml BENCH --corner C` for settling at ss_cold, ota_swing (no samples), startup at tt and noise at tt on commit 1cffd95, under `/usr/bin/time` | the same machine, beside the first CI attempt |
+| C | `signoff sim signoff/vesdm2.toml clock_generator comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on the fingered logic of commit 3a1782f | the same machine |
+| M | the comparator part of `make mismatch` on commit c222caf, which ran the comparator at the nine corners of `sweeps/sweeps.toml` before its samples | the same machine |
+| T | the loop deck at tt and ff_cold, xin = 0.5, in plain ngspice with gear, reltol 1e-4, chgtol 1e-16 and a 2 ns ceiling on the merged extraction (2411 and 2633 CPU-s, about 1900 time points a clock) | the same machine |
+
+In run X4 ota_swing also ran at the other corners without mismatch: 67.04 dB
+and 1.087 V at tt, 65.77 dB and 0.696 V at ss_hot, 67.22 dB and 0.982 V at
+ff_hot. At ff_cold the OTA stayed above 54 dB to the end of the walk (1.23 V),
+so the bench could not place swing_v and failed its run there. That corner
+is not one of the row's. At the crossing corners the comparator decided in
+0.63 to 1.05 ns with 0.062 to 0.063 mV of hysteresis (run M).
 
 ## Not built yet
 
@@ -91,7 +136,22 @@ and the input pairs have an n-well of their own on net tail.
 
 ![ota layout](doc/ota_layout.png)
 
-LAYOUT_FIGURES
+The drawn cell measures 75.5 by 146.5 um (11056 um2) and passes the kit's
+KLayout deck, Magic's DRC and LVS (53 devices, 14 ports) in
+`signoff/ota.toml`. Its wiring adds 1132 fF in all, with these loads on the
+nets that set the margins, from `build/extracted/ota.spice`:
+
+| Net | Wiring (fF) |
+|---|---|
+| folda, foldb | 39.8, 40.3 |
+| mirrora, mirrorb | 44.6, 44.5 |
+| outp, outn | 65.8, 62.0 |
+| cmc | 50.9 |
+
+Two planted faults are caught by the lvs check of the drawn OTA: one input
+finger drawn with the other device's unit (`tests/faults/ota_layout_swap.patch`)
+and the p-cascode gates on vss in the schematic alone
+(`tests/faults/pcascode_gate.patch`).
 
 Magic writes every finger as a device of its own (236 devices for the 53 of
 the schematic), which more than doubled a loop run. `scripts/merge_fingers.py`
@@ -134,7 +194,42 @@ the rest of the modulator from the schematics as the OTA's test fixture.
 
 ## Simulation settings and CPU time
 
-CPU_SECTION
+The loop deck runs gear with reltol 1e-4, chgtol 1e-15, KLU and a 20 ns
+step ceiling, with breakpoints every 100 ps from 1 ns before to 1.5 ns after
+each rise of the comparator's clock. A first run of 2.5 us finds that moment
+at the corner. Cheaper settings took decisions against the comparator's
+input. The settings tried, their points a clock, CPU time and wrong
+decisions are in `doc/design_notes.rst` (Decisions against the comparator
+input). The block benches keep the project's reltol of 1e-3, and the
+comparator bench sets 1e-4.
+
+Against the tight run T, the sign-off settings gave the same windowed mean
+within 0.016 % FS at tt and at ff_cold (0.49984 against 0.5, and 0.50032
+against 0.50016, xin = 0.5). The bitstreams differ in phase, and neither run
+took a decision against the comparator's input. The tight runs at ss_cold,
+ss_hot and ff_hot were started and stopped unfinished, for CPU.
+
+CPU time of single runs, from `/usr/bin/time` around `signoff sim`:
+
+| Bench | Corner | CPU-s | Run |
+|---|---|---|---|
+| loop_dc, xin = 0.5 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 1109, 1168, 1036, 1188, 1087 | L |
+| ota_ac | tt | 154 | X1 |
+| noise | tt | 145 | X6 |
+| settling | ss_cold | 130 | X3 |
+| startup | tt | 109 | X5 |
+| ota_swing, no samples | all five | 590 | X4 |
+| comparator | tt | 143 | C |
+
+The runs of L shared the machine with each other and two more, and a run
+alone may read lower. A loop run costs about three times the first
+cut's (416 CPU-s at tt), from the breakpoints, reltol 1e-4 and chgtol 1e-15
+that resolve every decision, and from the larger, extracted OTA. At these
+costs the fifteen loop runs take about 280 CPU-minutes and the 40 swing
+samples about 80, so the whole CI needs about 420 CPU-minutes by this estimate, against the 120
+that would let it pass on a two-core machine. On this eight-core machine it
+should end within about 70 minutes. The figure stands in `signoff/pending`
+as cpu_budget.
 
 ## Documents
 
