@@ -321,8 +321,8 @@ Cost of the extraction
    wiring on the outputs and cmc loads the OTA more than the estimates did.
    The noise at tt rose from 105.2 to 107.6 nV/rtHz, and the white floor from
    34.7 to 35.5 nV/rtHz. Magic writes every finger as a device of its own,
-   236 devices for the schematic's 53, and a loop run with that netlist had
-   used about 14 CPU-minutes in 12 minutes without ending. With the fingers
+   236 devices for the schematic's 53, and loop runs with that netlist were
+   stopped unfinished after 12 minutes, beside nine other runs. With the fingers
    merged (57 devices) a loop run took 686 CPU-s at tt at reltol 1e-3 and
    chgtol 1e-15, about 1.8 times the first-cut OTA at the same settings.
 
