@@ -31,18 +31,19 @@ The figures below come from single benches run while the circuit was
 finished, each named by its run in the table after it. The OTA rows are judged
 on the extracted OTA, the others on transistors with the extracted OTA in
 both integrators, and the clock generator and comparator on their
-schematics. A whole CI run on a clean clone of the final commit was started
-but had not ended when this table was written, so the figures at the other
-corners and inputs, and the 40 mismatch samples, are not recorded here.
+schematics. The OTA rows come from the CI run F, whose second half (the
+loop and the other benches of `signoff/vesdm2.toml`) had not ended when this
+table was written, so the loop figures at the other inputs, the 40 mismatch
+samples and the other benches at the other corners are not recorded here.
 Rows marked pending stand in `signoff/pending` with their reason.
 
 | Row | Limit | Figures | Runs | Status |
 |---|---|---|---|---|
 | dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt, xin = 0.5 | L | met at xin = 0.5; -0.5 and 0 not run here |
 | dc_mean | at most 2 % FS | 0 to 0.0316 % FS over the five corners at xin = 0.5 (worst ss_hot and ff_cold) | L | met at xin = 0.5; -0.5 and 0 not run here |
-| ota_gain | at least 60 dB | 67.11 dB at tt, 67.08 dB at ff_cold | X1, X2 | met on the extraction at those corners |
-| phase_margin_differential | at least 45 deg | 58.75 deg at tt, 56.61 deg at ff_cold | X1, X2 | met on the extraction at those corners |
-| phase_margin_common_mode | at least 45 deg | 72.11 deg at tt, 74.60 deg at ff_cold | X1, X2 | met on the extraction at those corners |
+| ota_gain | at least 60 dB | 66.56 dB at ss_hot, 66.56 to 67.29 dB over the corners | F | met on the extraction |
+| phase_margin_differential | at least 45 deg | 55.36 deg at ff_hot, 55.36 to 59.29 deg over the corners | F | met on the extraction |
+| phase_margin_common_mode | at least 45 deg | 70.18 deg at ff_hot, 70.18 to 75.69 deg over the corners | F | met on the extraction |
 | settling | at most 0.1 % | 0.00032 % at ss_cold | X3 | met on the extraction at ss_cold; ss_hot not run here |
 | ota_gain_mismatch | at least 54 dB | 66.52 dB at ss_cold without mismatch, swing_v 0.858 V | X4 | the 40 samples not run here |
 | sndr | at least 74 dB | | | pending: the model is not built |
@@ -59,6 +60,7 @@ Runs:
 
 | Run | What was run | Where |
 |---|---|---|
+| F | `bash .ci/run` on a clean clone of commit c222caf with the shared folder beside it, an empty HOME and CI=true: pytest 85 passed, then `signoff run signoff/ota.toml`, which ended `SIGNOFF PASS ota: 6 passed` (drc, lvs, pex, spec on the extraction at the five corners, both faults caught); `signoff run signoff/vesdm2.toml` had not ended when this was written | this machine, 2026-12-23, 8 cores |
 | L | `signoff sim signoff/vesdm2.toml loop_dc --corner C --at xin=0.5` at the five corners at once, on the loop deck of commit faa5904, each under `/usr/bin/time` | this machine, 2026-12-23, 8 cores, beside two other runs |
 | X1 | `signoff sim signoff/ota.toml ota_ac --corner tt` on commit 1cffd95 (merged extraction) | the same machine |
 | X2 | `signoff sim signoff/vesdm2.toml ota_ac --corner ff_cold` on commit 0a13570, on Magic's extraction before the fingers were merged | the same machine |
