@@ -33,14 +33,14 @@ on the extracted OTA, the others on transistors with the extracted OTA in
 both integrators, and the clock generator and comparator on their
 schematics. The OTA rows come from the CI run F, whose second half (the
 loop and the other benches of `signoff/vesdm2.toml`) had not ended when this
-table was written, so the loop figures at the other inputs, the 40 mismatch
-samples and the other benches at the other corners are not recorded here.
+table was written, so the 40 mismatch samples and the other benches at the
+other corners are not recorded here.
 Rows marked pending stand in `signoff/pending` with their reason.
 
 | Row | Limit | Figures | Runs | Status |
 |---|---|---|---|---|
 | dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt (0, 0.0158 and 0.0158 % FS at xin = -0.5, 0 and 0.5) | F | met |
-| dc_mean | at most 2 % FS | 0 to 0.0316 % FS over all three inputs at tt and ss_cold and at xin = -0.5 and 0 at ss_hot (F), and over the five corners at xin = 0.5 (L); worst 0.0316 at ss_hot | F, L | met where run; ss_hot at 0.5 and the fast corners at -0.5 and 0 were still running in F |
+| dc_mean | at most 2 % FS | 0 to 0.0316 % FS over the five corners and three inputs, worst 0.0316 at ss_hot (-0.5, 0.5), ff_cold (0.5) and ff_hot (-0.5) | F | met |
 | ota_gain | at least 60 dB | 66.56 dB at ss_hot, 66.56 to 67.29 dB over the corners | F | met on the extraction |
 | phase_margin_differential | at least 45 deg | 55.36 deg at ff_hot, 55.36 to 59.29 deg over the corners | F | met on the extraction |
 | phase_margin_common_mode | at least 45 deg | 70.18 deg at ff_hot, 70.18 to 75.69 deg over the corners | F | met on the extraction |
@@ -60,7 +60,7 @@ Runs:
 
 | Run | What was run | Where |
 |---|---|---|
-| F | `bash .ci/run` on a clean clone of commit c222caf with the shared folder beside it, an empty HOME and CI=true: pytest 85 passed, then `signoff run signoff/ota.toml`, which ended `SIGNOFF PASS ota: 6 passed` (drc, lvs, pex, spec on the extraction at the five corners, both faults caught); `signoff run signoff/vesdm2.toml` had finished 8 of its 15 loop runs, every decision agreeing with the comparator input, when this was written | this machine, 2026-12-23, 8 cores |
+| F | `bash .ci/run` on a clean clone of commit c222caf with the shared folder beside it, an empty HOME and CI=true: pytest 85 passed, then `signoff run signoff/ota.toml`, which ended `SIGNOFF PASS ota: 6 passed` (drc, lvs, pex, spec on the extraction at the five corners, both faults caught); `signoff run signoff/vesdm2.toml` had finished its 15 loop runs, every decision agreeing with the comparator input, and was running its other benches when this was written | this machine, 2026-12-23, 8 cores |
 | L | `signoff sim signoff/vesdm2.toml loop_dc --corner C --at xin=0.5` at the five corners at once, on the loop deck of commit faa5904, each under `/usr/bin/time` | this machine, 2026-12-23, 8 cores, beside two other runs |
 | X1 | `signoff sim signoff/ota.toml ota_ac --corner tt` on commit 1cffd95 (merged extraction) | the same machine |
 | X2 | `signoff sim signoff/vesdm2.toml ota_ac --corner ff_cold` on commit 0a13570, on Magic's extraction before the fingers were merged | the same machine |
