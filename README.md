@@ -28,14 +28,11 @@ built yet.
 ## Results
 
 The figures below come from single benches run while the circuit was
-finished, each named by its run in the table after it. The OTA rows are judged
-on the extracted OTA, the others on transistors with the extracted OTA in
-both integrators, and the clock generator and comparator on their
-schematics. The OTA rows come from the CI run F, whose second half (the
-loop and the other benches of `signoff/vesdm2.toml`) had not ended when this
-table was written, so the 40 mismatch samples and the other benches at the
-other corners are not recorded here.
-Rows marked pending stand in `signoff/pending` with their reason.
+finished, each named by its run in the table after it. The OTA rows are
+judged on the extracted OTA (signoff's table words every row "on the
+schematic" in this configuration, where only the OTA has a layout), the
+others on transistors with the extracted OTA in both integrators, and the
+clock generator and comparator on their schematics. Rows marked pending stand in `signoff/pending` with their reason.
 
 | Row | Limit | Figures | Runs | Status |
 |---|---|---|---|---|
@@ -44,14 +41,14 @@ Rows marked pending stand in `signoff/pending` with their reason.
 | ota_gain | at least 60 dB | 66.56 dB at ss_hot, 66.56 to 67.29 dB over the corners | F | met on the extraction |
 | phase_margin_differential | at least 45 deg | 55.36 deg at ff_hot, 55.36 to 59.29 deg over the corners | F | met on the extraction |
 | phase_margin_common_mode | at least 45 deg | 70.18 deg at ff_hot, 70.18 to 75.69 deg over the corners | F | met on the extraction |
-| settling | at most 0.1 % | 0.00032 % at ss_cold | X3 | met on the extraction at ss_cold; ss_hot not run here |
-| ota_gain_mismatch | at least 54 dB | 66.52 dB at ss_cold without mismatch, swing_v 0.858 V | X4 | the 40 samples not run here |
+| settling | at most 0.1 % | 0.00040 % at ss_hot (0.00032 at ss_cold) | F | met on the extraction |
+| ota_gain_mismatch | at least 54 dB | 65.80 dB in sample 23 of 40 at ss_cold (65.80 to 67.51) | F | met on the extraction |
 | sndr | at least 74 dB | | | pending: the model is not built |
 | power | at most 450 uW | 186.7 uW at tt, xin = 0 | F | met |
 | model_agreement | at most 1 % FS | | | pending: the model is not built |
-| startup | at most 32 us | 6.0 us at tt | X5 | met at tt |
+| startup | at most 32 us | 7.5 us at ff_cold (1.0 to 7.5) | F | met |
 | sndr_stretch | at least 80 dB | | | stretch, pending with the model |
-| input_noise | at most 60 nV/rtHz | 107.6 nV/rtHz at tt (white floor 35.5 nV/rtHz, flicker_k 1.16e-11 V^2) | X6 | stretch, missed |
+| input_noise | at most 60 nV/rtHz | 125.9 nV/rtHz at ff_hot (85.5 to 125.9) | F | stretch, missed |
 | clock_delay | 2 to 10 ns | 2.98 (ff_cold) to 6.72 ns (ss_hot) | C | met at every corner |
 | clock_nonoverlap | 3 to 20 ns | 5.09 (ff_cold) to 11.32 ns (ss_hot) | C | met at every corner |
 | comparator_hysteresis | at most 5 mV | 0.062 to 0.064 mV | C, M | met at every corner and at the four crossing corners |
@@ -60,7 +57,7 @@ Runs:
 
 | Run | What was run | Where |
 |---|---|---|
-| F | `bash .ci/run` on a clean clone of commit c222caf with the shared folder beside it, an empty HOME and CI=true: pytest 85 passed, then `signoff run signoff/ota.toml`, which ended `SIGNOFF PASS ota: 6 passed` (drc, lvs, pex, spec on the extraction at the five corners, both faults caught); `signoff run signoff/vesdm2.toml` had finished its 15 loop runs, every decision agreeing with the comparator input, and was running its other benches when this was written | this machine, 2026-12-23, 8 cores |
+| F | `bash .ci/run` on a clean clone of commit c222caf with the shared folder beside it, an empty HOME and CI=true: pytest 85 passed, then `signoff run signoff/ota.toml`, which ended `SIGNOFF PASS ota: 6 passed` (drc, lvs, pex, spec on the extraction at the five corners, both faults caught); `signoff run signoff/vesdm2.toml` ended `SIGNOFF OPEN vesdm2 (not signed off): 1 passed; open: spec`, 12 of 14 rows met with sndr and model_agreement pending; exit 0, 46.4 minutes of wall time and 353 CPU-minutes (21,150 s user and 58 s system of the children, from `/usr/bin/time`) | this machine, 2026-12-23, 8 cores |
 | L | `signoff sim signoff/vesdm2.toml loop_dc --corner C --at xin=0.5` at the five corners at once, on the loop deck of commit faa5904, each under `/usr/bin/time` | this machine, 2026-12-23, 8 cores, beside two other runs |
 | X1 | `signoff sim signoff/ota.toml ota_ac --corner tt` on commit 1cffd95 (merged extraction) | the same machine |
 | X2 | `signoff sim signoff/vesdm2.toml ota_ac --corner ff_cold` on commit 0a13570, on Magic's extraction before the fingers were merged | the same machine |
@@ -228,9 +225,8 @@ alone may read lower. A loop run costs about three times the first
 cut's (416 CPU-s at tt), from the breakpoints, reltol 1e-4 and chgtol 1e-15
 that resolve every decision, and from the larger, extracted OTA. At these
 costs the fifteen loop runs take about 280 CPU-minutes and the 40 swing
-samples about 80, so the whole CI needs about 420 CPU-minutes by this estimate, against the 120
-that would let it pass on a two-core machine. On this eight-core machine it
-should end within about 70 minutes. The figure stands in `signoff/pending`
+samples about 80, and the whole CI run F took 353 CPU-minutes, against the 120
+that would let it pass on a two-core machine. On this eight-core machine it took 46 minutes. The figure stands in `signoff/pending`
 as cpu_budget.
 
 ## Documents
