@@ -130,20 +130,20 @@ def sndr_db(bits, tone):
     return 10 * math.log10(signal / noise)
 
 
-def sine(points=FFT_POINTS):
+def sine(points=FFT_POINTS, amplitude=AMPLITUDE):
     tone = tone_bin(points)
-    return AMPLITUDE * np.sin(2 * np.pi * tone * np.arange(points) / points), tone
+    return amplitude * np.sin(2 * np.pi * tone * np.arange(points) / points), tone
 
 
-def predict_sndr(params, seed=1, points=FFT_POINTS, runs=1):
-    """SNDR in dB for a -6 dBFS sine in the bin nearest 490 Hz.
+def predict_sndr(params, seed=1, points=FFT_POINTS, runs=1, amplitude=AMPLITUDE):
+    """SNDR in dB for a sine of amplitude in FS (-6 dBFS by default) in the bin nearest 490 Hz.
 
     With runs > 1 the signal and noise powers are averaged over the seeds
     seed to seed + runs - 1.
     """
     if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
         raise ModelError(f"runs = {runs!r} must be a whole number of at least 1")
-    u, tone = sine(points)
+    u, tone = sine(points, amplitude)
     powers = np.array([band_powers(simulate(params, u, seed + run), tone) for run in range(runs)])
     signal, noise = powers.mean(axis=0)
     return float(10 * np.log10(signal / noise))
