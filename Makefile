@@ -2,7 +2,7 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup tables loop test signoff gds layout crossings mismatch clean
+.PHONY: setup tables loop test signoff gds layout crossings mismatch datasheet clean
 
 setup: $(VENV)/installed
 
@@ -43,6 +43,13 @@ crossings: layout
 mismatch: layout
 	signoff sim sweeps/sweeps.toml comparator_offset --samples 40 -j $(CORES) --out build/mismatch_comparator
 	signoff sim sweeps/sweeps.toml settling --corner ss_cold --samples 5 -j $(CORES) --out build/mismatch_settling
+
+# plots of the datasheet from the run folder of an earlier `make signoff` or CI run
+DATASHEET_RUN ?= build/signoff/vesdm2
+
+datasheet: gds
+	python3 scripts/datasheet_plots.py $(DATASHEET_RUN) doc
+	python3 layout/plot.py build/gds/ota.gds doc/ota_layout.png
 
 clean:
 	rm -rf build

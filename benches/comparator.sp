@@ -18,7 +18,7 @@ vinn inn_source 0 pwl(0 {common+step/2} 4.19u {common+step/2} 4.2u {common-step/
 .option reltol=1e-4
 
 .save v(p1) v(q)
-.tran 20n 131u
+.tran 20n {ramp_start+2*ramp_time+0.8u}
 
 * decisions on +1 mV after -1 mV and back
 .meas tran decision_rise_s trig v(p1) val='vdd/2' rise=1 td=4.2u targ v(q) val='vdd/2' rise=1 td=4.2u
@@ -26,8 +26,8 @@ vinn inn_source 0 pwl(0 {common+step/2} 4.19u {common+step/2} 4.2u {common-step/
 .meas tran decision_ns param='max(decision_rise_s, decision_fall_s)*1e9'
 
 * trip points on the ramp
-.meas tran trip_up_s when v(q)='vdd/2' rise=1 td=10.2u
-.meas tran trip_down_s when v(q)='vdd/2' fall=1 td=70.2u
+.meas tran trip_up_s when v(q)='vdd/2' rise=1 td={ramp_start}
+.meas tran trip_down_s when v(q)='vdd/2' fall=1 td={ramp_start+ramp_time}
 .meas tran trip_up_mv param='(-span + 2*span*(trip_up_s - ramp_start)/ramp_time)*1e3'
 .meas tran trip_down_mv param='(span - 2*span*(trip_down_s - ramp_start - ramp_time)/ramp_time)*1e3'
 .meas tran offset_mv param='(trip_up_mv + trip_down_mv)/2'

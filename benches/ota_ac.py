@@ -63,10 +63,9 @@ def loop_gain(folder, network, kind):
     return freq, loop, gain
 
 
-def main():
-    env = hold.environment()
+def networks(env, values):
+    """Gain and both margins of the four networks at the clocked operating points."""
     folder = env["SIGNOFF_DIR"]
-    values = hold.clocked_values(env)
     gains, differential, common, op_errors, rails = {}, {}, {}, {}, {}
     for integrator in hold.INTEGRATORS:
         for phase in ("phi1", "phi2"):
@@ -78,15 +77,19 @@ def main():
             rails[network] = hold.logic_rail_mv(log, phase, env["vdd"])
             if op_errors[network] > hold.OP_LIMIT_MV:
                 print(f"op_error_mv = {op_errors[network]:.3f}")
-                print(f"the held operating point of {network} is {op_errors[network]:.2f} mV "
-                      "from the clocked one", file=sys.stderr)
-                return 1
+                raise SystemExit(f"the held operating point of {network} is "
+                                 f"{op_errors[network]:.2f} mV from the clocked one")
             freq, loop, gain = loop_gain(folder, network, "differential")
             gains[network] = measure.dc_gain_db(freq, gain, at=100.0)
             differential[network], _ = measure.phase_margin(freq, loop)
             freq, loop, _ = loop_gain(folder, network, "common")
             common[network], _ = measure.phase_margin(freq[freq >= CM_FROM], loop[freq >= CM_FROM])
+    return gains, differential, common, op_errors, rails
 
+
+def main():
+    env = hold.environment()
+    gains, differential, common, op_errors, rails = networks(env, hold.clocked_values(env))
     for network in gains:
         print(f"gain_{network}_db = {gains[network]:.3f}")
         print(f"pm_diff_{network}_deg = {differential[network]:.2f}")
@@ -96,12 +99,7 @@ def main():
     print(f"gain_db = {measure.worst(gains, 'min')[1]:.3f}")
     print(f"pm_diff_deg = {measure.worst(differential, 'min')[1]:.2f}")
     print(f"pm_cm_deg = {measure.worst(common, 'min')[1]:.2f}")
-    where, error = measure.worst(op_errors, "max")
-    print(f"op_error_mv = {error:.3f}")
-    if error > hold.OP_LIMIT_MV:
-        print(f"the held operating point of {where} is {error:.2f} mV from the clocked one",
-              file=sys.stderr)
-        return 1
+    print(f"op_error_mv = {measure.worst(op_errors, 'max')[1]:.3f}")
     return 0
 
 

@@ -24,10 +24,8 @@ WALK = 60
 END = 10e-9
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("SIGNOFF_DIR must be set")
+def walk(folder):
+    """Run the walk and write the OTA's output and input at the end of every phi2 to swing.txt."""
     decisions = [1 if k % 2 == 0 else -1 for k in range(SETTLE)] + [-1] * JUMP + [1] * WALK
     inputs = [0.0] * SETTLE + [1.0] * JUMP + [0.775] * WALK
     clocks = len(decisions)
@@ -46,6 +44,13 @@ def main():
     samples = np.column_stack([moments, np.interp(moments, time, vout),
                                np.interp(moments, time, vin)])
     np.savetxt(Path(folder) / "swing.txt", samples, header="time vout vin", comments="")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR must be set")
+    walk(folder)
     ota_swing_post.main()
     return 0
 

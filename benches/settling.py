@@ -53,16 +53,24 @@ def simulate(folder, direction):
     return before, end, end_long
 
 
+def steps(folder):
+    """{direction: (step in V, settling error in %)} of both steps."""
+    results = {}
+    for direction, label in ((1, "down"), (-1, "up")):
+        before, end, end_long = simulate(folder, direction)
+        results[label] = (end_long - before, measure.settling_error_pct(before, end, end_long))
+    return results
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("SIGNOFF_DIR must be set")
-    errors = {}
-    for direction, label in ((1, "down"), (-1, "up")):
-        before, end, end_long = simulate(folder, direction)
-        errors[label] = measure.settling_error_pct(before, end, end_long)
-        print(f"step_{label}_v = {end_long - before:.5f}")
-        print(f"error_{label}_pct = {errors[label]:.3e}")
+    results = steps(folder)
+    for label, (step, error) in results.items():
+        print(f"step_{label}_v = {step:.5f}")
+        print(f"error_{label}_pct = {error:.3e}")
+    errors = {label: error for label, (_, error) in results.items()}
     print(f"error_pct = {measure.worst(errors, 'max')[1]:.3e}")
     return 0
 

@@ -78,6 +78,24 @@ def fixture_cells(netlist):
                    for cell in LEAVES if cell not in defined)
 
 
+def kit_cell(folder, cell):
+    """Include line for a standard cell of the kit, copied from its library into folder."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT must be set")
+    library = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SystemExit(f"{library}: cannot read ({error.strerror})") from None
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        raise SystemExit(f"{library}: no subckt {cell}")
+    path = Path(folder) / f"{cell}.spice"
+    path.write_text(match.group(0) + "\n")
+    return f".include {path.resolve()}\n"
+
+
 def run(folder, name, body):
     """Run a deck that includes the corner header and the cells."""
     header = os.environ.get("SIGNOFF_HEADER")

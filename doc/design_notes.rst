@@ -385,3 +385,44 @@ Cost of the extraction
    merged (57 devices) a loop run took 686 CPU-s at tt at reltol 1e-3 and
    chgtol 1e-15, about 1.8 times the first-cut OTA at the same settings.
 
+
+Model
+-----
+
+Noise bandwidth from a gate-referred source
+   The first form of the noise bench's bandwidth_hz integrated the transfer
+   from the OTA's input-referred source (vinj_inp) to the summing nodes. At
+   tt it fell from 1 to 0.18 at 100 MHz and then rose again to 0.48 at
+   1 GHz, because a source in series with the gate drives the summing node
+   through the input pair's gate capacitance, which the devices' channel
+   noise does not. The bench now runs a second noise analysis and adds up
+   each OTA transistor's own output noise less its 1/f part, so every
+   device's noise reaches the output through its own path.
+
+Noise at the summing node with a slow tail
+   Taken at the summing nodes, that noise fell only as f^-0.6 above 200 MHz
+   at ff_cold, which left 6.4% of its power beyond the 1 GHz end of the
+   sweep, and the run failed. The charge that a clock keeps is set by the
+   voltage across the sampling capacitors, behind the phi2 switch, whose
+   on-resistance with Cs1 filters the summing node's noise. Across the
+   capacitors the noise falls as f^-1.2 there, and the tail beyond 1 GHz is
+   well under the 5% that the integration accepts. At tt bandwidth_hz went
+   from 16.5 MHz at the summing nodes to 15.3 MHz across the capacitors, and
+   the model's SNDR from 80.78 to 81.06 dB (model bench, single runs at tt).
+
+Kit inverter missing from a command bench
+   The model bench's comparator run stopped on an unknown subcircuit,
+   sky130_fd_sc_hd__inv_1, the bit load of the comparator fixture. signoff
+   adds the kit's standard cells to deck benches alone, so the model bench
+   copies that subcircuit from the kit's library into its run folder.
+
+Swing walk that stops short
+   At ff_cold the first OTA keeps more than 54 dB to the end of the swing
+   walk (1.23 V), and with Cs1 at 2 fF (the planted unit slip) the walk
+   moves the output by about 1 mV in all. The ota_swing bench fails both,
+   but the model must still take a clip level, and a crash would hide the
+   slip from the sndr row. The model bench takes the gain over the span
+   that the walk covers and the end of the walk as a lower bound of the
+   swing, and prints span_v and swing_bounded beside them. The lower bound
+   clips the model earlier than the OTA would, which can only lower its
+   SNDR.

@@ -1,29 +1,8 @@
-"""Plots of the vesdm2 datasheet from one sign-off run folder.
+"""The datasheet's plots, drawn from one sign-off run folder (build/signoff/vesdm2).
 
-    python3 scripts/datasheet_plots.py RUN_FOLDER OUT_FOLDER
-
-RUN_FOLDER is signoff's run folder of the models configuration (normally
-build/signoff/vesdm2); each bench's run at each corner is in
-RUN_FOLDER/spec/<bench>/<corner>/.  Four PNGs are written into OUT_FOLDER:
-
-  sndr_level.png     the model's SNDR against input amplitude at tt and at the
-                     corner whose model run printed the lowest sndr_db
-  spectrum.png       the model's output spectrum for the -6 dBFS sine near 490 Hz
-                     at the same two corners
-  ota_loop_gain.png  the OTA's differential loop gain in the network with the
-                     lowest pm_diff at the corner with the lowest pm_diff_deg
-  noise.png          the first OTA's input-referred noise density at every corner
-
-The model's parameters at each corner are the 'name = value' lines of its
-print-out (spec/model/<corner>/command.log), one for every field of
-model.parameters.Parameters, beside sndr_db.  A tie for the lowest figure goes
-to the corner first in CORNERS (the network first in NETWORKS), whatever the
-order of the folders or lines; when tt itself printed the lowest sndr_db, the
-model plots show tt alone.
-
-Every input is read and checked before anything is simulated or drawn: a
-missing or garbled file ends the script with a one-line message naming it and
-a non-zero exit.  One line per plot written names its corners and files.
+A tie for the lowest figure goes to the corner first in CORNERS (the network
+first in NETWORKS), whatever the order of the folders or lines.  Every input
+is read and checked before anything is simulated or drawn.
 """
 
 import argparse

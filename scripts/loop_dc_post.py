@@ -22,13 +22,10 @@ def number(name):
         raise measure.MeasureError(f"{name} = {value!r} is not a number") from None
 
 
-def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    vdd = number("SIGNOFF_VDD")
-    xin = number("SIGNOFF_XIN")
-
+def figures(folder, vdd, xin):
+    """(error_pct, mean, power_uw) of a loop run's loop.txt."""
     time, (clk, bit, current, strobe, difference) = measure.read_wrdata(
-        folder / "loop.txt", ["v(clk)", "v(bit)", "i(vsupply)", "v(xdut.p1)", "y2"])
+        Path(folder) / "loop.txt", ["v(clk)", "v(bit)", "i(vsupply)", "v(xdut.p1)", "y2"])
     # start-up clocks before the window may hold an undecided bit
     bits = measure.sample_bits(time, clk, bit, vdd, settling=measure.MIN_BITS - measure.WINDOW)
     if bits.size < measure.MIN_BITS:
@@ -50,8 +47,13 @@ def main():
     if before.size == 0:
         raise measure.MeasureError("no rising clock edge before the window")
     power = measure.supply_power_uw(time, current, vdd, before[-1], time[-1])
+    return measure.dc_error_pct(mean, xin), mean, power
 
-    print(f"error_pct = {measure.dc_error_pct(mean, xin):.6g}")
+
+def main():
+    error, mean, power = figures(environment("SIGNOFF_DIR"), number("SIGNOFF_VDD"),
+                                 number("SIGNOFF_XIN"))
+    print(f"error_pct = {error:.6g}")
     print(f"mean = {mean:.6g}")
     print(f"power_uw = {power:.6g}")
 

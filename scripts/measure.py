@@ -307,8 +307,8 @@ def _outward_crossing(vout, gain_db, start_db, limit_db):
     return None
 
 
-def swing_figures(vout, vin, limit_db=54.0, span=0.5):
-    """(gain_db, swing_v) of an OTA from its differential output and input at phi2 ends."""
+def _swing(vout, vin, limit_db, span):
+    """Sorted samples, the gain over +-span (or the span covered) and each side's swing or None."""
     if np.iscomplexobj(vout) or np.iscomplexobj(vin):
         raise MeasureError("vout and vin must be real")
     vout, vin = np.asarray(vout, dtype=float), np.asarray(vin, dtype=float)
@@ -317,29 +317,54 @@ def swing_figures(vout, vin, limit_db=54.0, span=0.5):
         raise MeasureError("vout and vin must be equal vectors of five or more samples")
     order = np.argsort(vout, kind="stable")
     vout, vin = vout[order], vin[order]
-    if vout[0] > -span or vout[-1] < span:
-        raise MeasureError(f"samples cover {vout[0]:.3f} to {vout[-1]:.3f} V, "
-                           f"not +-{span} V")
+    covered = min(-vout[0], vout[-1])
+    if covered <= 0:
+        raise MeasureError(f"samples cover {vout[0]:.4g} to {vout[-1]:.4g} V, which does not "
+                           "hold zero output")
+    gain_span = min(span, covered)
 
-    vin_low, vin_high = (_vin_at(vout, vin, target) for target in (-span, span))
+    vin_low, vin_high = (_vin_at(vout, vin, target) for target in (-gain_span, gain_span))
     if vin_high == vin_low:
         raise MeasureError("vin does not change across the output span")
-    gain_db = 20 * math.log10(2 * span / abs(vin_high - vin_low))
+    gain_db = 20 * math.log10(2 * gain_span / abs(vin_high - vin_low))
 
     incremental = _incremental_gain_db(vout, vin)
     finite_cap = np.where(np.isfinite(incremental), incremental, 1e3)
     start_db = float(np.interp(0.0, vout, finite_cap))
     positive = vout > 0
     negative = vout < 0
-    swings = []
+    sides = {}
     for side, v, g in (("positive", vout[positive], incremental[positive]),
                        ("negative", vout[negative][::-1], incremental[negative][::-1])):
-        swing = _outward_crossing(v, g, start_db, limit_db)
+        sides[side] = (_outward_crossing(v, g, start_db, limit_db), float(abs(v[-1])))
+    return vout, float(gain_db), float(gain_span), sides
+
+
+def swing_figures(vout, vin, limit_db=54.0, span=0.5):
+    """(gain_db, swing_v) of an OTA from its differential output and input at phi2 ends."""
+    vout, gain_db, gain_span, sides = _swing(vout, vin, limit_db, span)
+    if gain_span < span:
+        raise MeasureError(f"samples cover {vout[0]:.3f} to {vout[-1]:.3f} V, "
+                           f"not +-{span} V")
+    for side, (swing, end) in sides.items():
         if swing is None:
             raise MeasureError(f"incremental gain stays above {limit_db} dB to the "
-                               f"{side} end of the sweep ({v[-1] if v.size else 0:.3f} V)")
-        swings.append(swing)
-    return float(gain_db), float(min(swings))
+                               f"{side} end of the sweep ({end:.3f} V)")
+    return gain_db, min(swing for swing, _ in sides.values())
+
+
+def swing_bound(vout, vin, limit_db=54.0, span=0.5):
+    """(gain_db, swing_v, span_v, bounded) of a walk that may stop short of the OTA's limits.
+
+    The gain is taken over +-span, or over the smaller span that the walk
+    covers (span_v).  A side whose incremental gain stays above limit_db to
+    its end gives that end as its swing, and bounded then says that swing_v
+    is only a lower bound.
+    """
+    _, gain_db, gain_span, sides = _swing(vout, vin, limit_db, span)
+    swing_v, bounded = min((end, True) if swing is None else (swing, False)
+                           for swing, end in sides.values())
+    return gain_db, swing_v, gain_span, bounded
 
 
 def input_offset(vout, vin):

@@ -61,3 +61,42 @@ def flicker_coefficient(freq, density, white, band=FLICKER_BAND):
         raise SpectrumError(f"no 1/f excess over the white floor from {band[0]:.3g} to "
                             f"{band[1]:.3g} Hz")
     return flicker
+
+
+
+def integrated_power(freq, density, tail_limit=0.05):
+    """Integral of density^2 from 0 Hz, for a density that falls at high frequency.
+
+    Each interval is integrated as a power law between its end points.  Below
+    the first point the density is taken as flat, and beyond the last as
+    following the last interval's power law, whose share of the whole must
+    stay below tail_limit.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise SpectrumError("freq and density must be equal vectors of two or more points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise SpectrumError("nan or inf in the density")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise SpectrumError("frequencies must be positive and increasing")
+    if np.any(density <= 0):
+        raise SpectrumError("the density must be positive")
+
+    power = density ** 2
+    ratio = freq[1:] / freq[:-1]
+    exponent = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    # an exponent of -1 is the logarithmic case of the power law
+    flat = np.abs(exponent + 1) < 1e-9
+    growth = np.where(flat, 1.0, exponent + 1)
+    intervals = np.where(flat, power[:-1] * freq[:-1] * np.log(ratio),
+                         power[:-1] * freq[:-1] * (ratio ** growth - 1) / growth)
+    body = power[0] * freq[0] + intervals.sum()
+    if not exponent[-1] < -1:
+        raise SpectrumError(f"the density falls as f^{exponent[-1] / 2:.2f} at {freq[-1]:.3g} Hz, "
+                            "the end of the sweep, so its power does not converge")
+    tail = power[-1] * freq[-1] / (-1 - exponent[-1])
+    if tail > tail_limit * (body + tail):
+        raise SpectrumError(f"{tail / (body + tail):.1%} of the power lies beyond {freq[-1]:.3g} Hz, "
+                            "the end of the sweep")
+    return float(body + tail)

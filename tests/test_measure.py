@@ -383,6 +383,42 @@ def test_swing_with_noise(samples):
         assert swing_v == pytest.approx(tanh_swing(0.8), abs=0.02)
 
 
+def test_swing_bound_of_a_whole_walk():
+    vout, vin = tanh_ota(0.8, 0.7)
+    gain_db, swing_v, span_v, bounded = measure.swing_bound(vout, vin)
+    assert (gain_db, swing_v) == measure.swing_figures(vout, vin)
+    assert span_v == 0.5 and not bounded
+
+
+@pytest.mark.parametrize("positive, negative", [(0.8, 0.7), (0.7, 0.8)])
+def test_swing_bound_of_a_short_walk(positive, negative):
+    vout, vin = tanh_ota(positive, negative)
+    short = (vout < 0.4) & (vout > -0.45)
+    gain_db, swing_v, span_v, bounded = measure.swing_bound(vout[short], vin[short])
+    assert bounded
+    assert swing_v == pytest.approx(vout[short].max())
+    assert span_v == pytest.approx(vout[short].max())
+    step = (positive * math.atanh(span_v / positive) + negative * math.atanh(span_v / negative)) / A0
+    assert gain_db == pytest.approx(20 * math.log10(2 * span_v / step), abs=0.05)
+
+
+def test_swing_bound_takes_a_measured_side_below_a_bound():
+    vout, vin = tanh_ota(0.8, 0.5)
+    short = vout < 0.7
+    gain_db, swing_v, _, bounded = measure.swing_bound(vout[short], vin[short])
+    assert not bounded
+    assert swing_v == pytest.approx(tanh_swing(0.5), abs=0.003)
+
+
+def test_swing_bound_rejects():
+    vout, vin = tanh_ota(0.8, 0.8)
+    with pytest.raises(MeasureError, match="zero output"):
+        measure.swing_bound(vout[vout > 0.1], vin[vout > 0.1])
+    vin[40] = np.nan
+    with pytest.raises(MeasureError):
+        measure.swing_bound(vout, vin)
+
+
 def test_swing_rejects():
     vout, vin = tanh_ota(0.8, 0.8)
     inside = np.abs(vout) < 0.45

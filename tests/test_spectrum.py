@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from spectrum import SpectrumError, flicker_coefficient, white_floor  # noqa: E402
+from spectrum import SpectrumError, flicker_coefficient, integrated_power, white_floor  # noqa: E402
 
 WHITE = 20e-9
 FLICKER = 4e-12
@@ -49,3 +49,47 @@ def test_garbled_input(change, message):
         white_floor(freq, values)
     with pytest.raises(SpectrumError, match=message):
         flicker_coefficient(freq, values, WHITE)
+
+
+# integrated power
+
+def low_pass(poles, corner=10e6, stop=1e9):
+    freq = np.logspace(2, np.log10(stop), 20 * int(round(np.log10(stop / 100))) + 1)
+    return freq, 1.0 / np.sqrt(1 + (freq / corner) ** (2 * poles))
+
+
+def test_power_of_one_pole():
+    assert integrated_power(*low_pass(1)) == pytest.approx(np.pi / 2 * 10e6, rel=0.002)
+
+
+def test_power_of_two_poles():
+    # maximally flat, whose noise bandwidth is pi / (2 sqrt 2) times its corner
+    assert integrated_power(*low_pass(2)) == pytest.approx(np.pi / (2 * np.sqrt(2)) * 10e6,
+                                                           rel=0.002)
+
+
+def test_power_scales_with_density():
+    freq, values = low_pass(1)
+    assert integrated_power(freq, 2 * values) == pytest.approx(4 * integrated_power(freq, values))
+
+
+def test_power_of_a_sweep_that_stops_short():
+    with pytest.raises(SpectrumError, match="end of the sweep"):
+        integrated_power(*low_pass(1, stop=100e6))
+
+
+def test_power_that_does_not_converge():
+    freq, values = low_pass(1)
+    with pytest.raises(SpectrumError, match="does not converge"):
+        integrated_power(freq, values * np.sqrt(freq))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda f, v: (f, np.where(f > 2e6, np.nan, v)), "nan"),
+    (lambda f, v: (f[::-1], v[::-1]), "increasing"),
+    (lambda f, v: (f, np.where(f > 2e6, 0.0, v)), "positive"),
+    (lambda f, v: (f, v[:-1]), "equal vectors"),
+])
+def test_power_of_garbled_input(change, message):
+    with pytest.raises(SpectrumError, match=message):
+        integrated_power(*change(*low_pass(1)))

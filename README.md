@@ -10,8 +10,9 @@ clock, the references and a 10 µA bias current come from outside.
 
 Every block is a transistor-level schematic, and the OTA of both
 integrators is drawn and extracted: every loop, ac, noise, settling and
-swing run simulates its extraction. The model of errors and noise is not
-built yet.
+swing run simulates its extraction. A model of errors and noise (`model/`)
+predicts the SNDR at each corner from block simulations at that corner, and
+`doc/datasheet.rst` is the reference manual.
 
 ```
             vinp,vinn      y1p,y1n            y2p,y2n
@@ -184,10 +185,12 @@ the modulator stays schematic, with its estimated wire loads.
 | settling | `benches/settling.py` | error_pct |
 | ota_swing | `benches/ota_swing.py` | gain_db, swing_v, offset_mv |
 | startup | `benches/startup.sp`, `scripts/startup_post.py` | start_us |
-| noise | `benches/noise.py` | vn_1k_nv, white_nv, flicker_k (estimates from .noise) |
+| noise | `benches/noise.py` | vn_1k_nv, white_nv, flicker_k, bandwidth_hz (estimates from .noise) |
 | clock_generator | `benches/clock_generator.sp` | td_ns, nonoverlap_ns |
 | comparator | `benches/comparator.sp`, around `benches/comparator_fixture.spice` | offset_mv, hysteresis_mv, decision_ns |
 | comparator_offset | `benches/comparator_offset.sp` (in `sweeps/sweeps.toml`), around the same fixture | offset_mv over a +-40 mV ramp, for mismatch samples |
+| model | `benches/model_sndr.py` | sndr_db, and every parameter of the model with the block figures behind it |
+| agreement | `benches/agreement.py` | difference_pct, transistor_mean and model_mean at xin = 0.5 |
 
 The integrating capacitors, the CMFB sense capacitors and the OTA inputs hold
 their level by charge alone. ota_ac and noise therefore clock the loop first
@@ -207,6 +210,30 @@ that the solver took wrongly never reaches the windowed mean. ota_swing
 prints the first OTA's input-referred offset, the differential input at zero
 output. `signoff/ota.toml` judges the drawn OTA alone, and its ota_ac takes
 the rest of the modulator from the schematics as the OTA's test fixture.
+
+## Model
+
+`model/` holds the loop's difference equations with the measured
+imperfections: each OTA's finite gain as an integrator leak, the settling
+error as a gain error, swing_v as a clip of both integrators, kT/C of the
+first integrator's MIM units at the corner's temperature and capacitor
+corner, the OTA's noise as a seeded sequence at the input (the 1/f part as
+printed and the white floor times bandwidth_hz), and the comparator's offset
+and hysteresis. k1 and k2 are read from the integrator netlists.
+
+The model bench takes every figure at its corner from the block benches' own
+code: one clocked run of the loop with its held decks (the four OTA gains of
+ota_ac, and noise), the two settling steps, the swing walk, and the
+comparator bench on a +-0.4 mV ramp of the same slope. Each integrator takes
+the lowest of its small-signal gains and the gain over the swing. The bench
+predicts the SNDR of a -6 dBFS sine in bin 32 (488.3 Hz) of a 65536-point FFT
+under a periodic Hann window, with the signal and noise powers averaged over
+four noise seeds. Where the swing walk stops short of the OTA's limit (at
+ff_cold), its end stands for swing_v as a lower bound and the bench prints
+swing_bounded = 1. The agreement bench runs the loop deck at xin = 0.5 and
+the model with its parameters at the same corner, both over the loop
+measurement's window. `python3 -m model BENCH=FILE ... --temperature C` runs
+the model on saved print-outs.
 
 ## Simulation settings and CPU time
 
