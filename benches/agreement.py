@@ -5,7 +5,6 @@ settings were compared with a tight run.  The model takes its parameters at
 the same corner from the model bench's block simulations.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -19,7 +18,7 @@ import measure  # noqa: E402
 import model_sndr  # noqa: E402
 import stimulus  # noqa: E402
 from model.loop import dc_mean  # noqa: E402
-from model.parameters import ModelError, Parameters  # noqa: E402
+from model.parameters import ModelError  # noqa: E402
 
 XIN = 0.5
 
@@ -34,13 +33,8 @@ def transistor_mean(env):
 
 def main():
     env = hold.environment()
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise SystemExit(f"SIGNOFF_TEMP = {os.environ.get('SIGNOFF_TEMP')!r} is not a number") from None
     transistors = transistor_mean(env)
-    params = Parameters.from_figures(model_sndr.figures(env), temperature,
-                                     model_sndr.cap_corner(env["SIGNOFF_HEADER"]))
+    params, _ = model_sndr.parameters(env)
     model = dc_mean(params, XIN, model_sndr.SEED)
 
     print(f"difference_pct = {100 * abs(model - transistors):.6g}")

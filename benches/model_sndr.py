@@ -1,10 +1,8 @@
 """SNDR of the loop model at one corner, from block simulations at that corner.
 
-The figures come from the block benches' own code: one clocked run of the
-loop and its held decks (the OTA gains of ota_ac and the noise of noise), the
-settling steps, the swing walk, and the comparator bench with a shorter ramp
-of the same slope.  k1, k2 and kT/C come from the integrator netlists at the
-corner's capacitor corner.
+The block figures come from the block benches' own code, and the comparator
+bench runs on a shorter ramp of the same slope to keep the bench near 150
+CPU-s, because a fault on the sndr row reruns it at every corner.
 """
 
 import os
@@ -89,14 +87,19 @@ def figures(env):
     return found
 
 
-def main():
-    env = hold.environment()
+def parameters(env):
+    """The model's parameters at the corner of env."""
     try:
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         raise SystemExit(f"SIGNOFF_TEMP = {os.environ.get('SIGNOFF_TEMP')!r} is not a number") from None
     found = figures(env)
     params = Parameters.from_figures(found, temperature, cap_corner(env["SIGNOFF_HEADER"]))
+    return params, found
+
+
+def main():
+    params, found = parameters(hold.environment())
     sndr = predict_sndr(params, SEED, runs=RUNS)
 
     print(f"sndr_db = {sndr:.3f}")

@@ -33,7 +33,7 @@ xi1boutn p1b p1b_mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.
 xi1boutp p1b p1b_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 as=0.522 ad=0.522 ps=4.18 pd=4.18
 
 * trailing delay
-* a poly rc sets the delay because a long-channel nfet moved 3.9x between ff_cold and ss_hot
+* a poly rc sets the delay because a long-channel nfet spread the delay 4.3 times from ff_cold to ss_hot
 * 40 um of res_high_po on 8 um mim, 4.9 to 7.1 ns (rc_r40_c8, delays ss_cold)
 * the lvt pfet keeps the slow-edge inverter switching near mid-supply at ss_cold
 xr1td phase1_gate_n delay1_slow vss sky130_fd_pr__res_high_po w=0.35 l=40

@@ -28,7 +28,7 @@ xm4a foldb mirrora vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.75 nf=12 as=20.8
 xm3b mirrorb mirrorb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.75 nf=4 as=6.96 ad=6.96 ps=50.32 pd=50.32
 xm4b folda mirrorb vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.75 nf=12 as=20.88 ad=20.88 ps=150.96 pd=150.96
 
-* n cascodes, 9 uA (gm/id 19 at l 1, 0.58 uA/um, table tt)
+* n cascodes, 8.4 uA and gm/id 21 in the held phi2 deck at tt
 xm5a outn vcasn folda vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.75 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xm5b outp vcasn foldb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.75 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
@@ -63,7 +63,7 @@ xmrep2 sinkrx vcasn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 as=0.1218 ad=
 xmrep3 cmref vcasp topr vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 as=2.784 ad=2.784 ps=19.78 pd=19.78
 xmrep4 topr cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=2 as=1.392 ad=1.392 ps=10.18 pd=10.18
 
-* sense and refresh capacitors, about 167 fF and 98 fF
+* sense and refresh capacitors, about 167 fF and 102 fF
 * the small sense caps divide the cm return against the cmg gate load, for phase margin at ss_hot
 xcsensep cmc outp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xcsensen cmc outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9

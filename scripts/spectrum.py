@@ -12,7 +12,7 @@ class SpectrumError(ValueError):
     pass
 
 
-def _band(freq, density, band):
+def _spectrum(freq, density):
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
     if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
@@ -23,6 +23,11 @@ def _band(freq, density, band):
         raise SpectrumError("frequencies must be positive and increasing")
     if np.any(density <= 0):
         raise SpectrumError("the density must be positive")
+    return freq, density
+
+
+def _band(freq, density, band):
+    freq, density = _spectrum(freq, density)
     low, high = band
     inside = (freq >= low) & (freq <= high)
     if np.count_nonzero(inside) < MIN_POINTS:
@@ -72,16 +77,7 @@ def integrated_power(freq, density, tail_limit=0.05):
     following the last interval's power law, whose share of the whole must
     stay below tail_limit.
     """
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
-        raise SpectrumError("freq and density must be equal vectors of two or more points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise SpectrumError("nan or inf in the density")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise SpectrumError("frequencies must be positive and increasing")
-    if np.any(density <= 0):
-        raise SpectrumError("the density must be positive")
+    freq, density = _spectrum(freq, density)
 
     power = density ** 2
     ratio = freq[1:] / freq[:-1]
