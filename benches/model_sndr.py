@@ -69,7 +69,7 @@ def figures(env):
 
     # held decks
     values = hold.clocked_values(env)
-    gains, _, _, _, _ = ota_ac.networks(env, values)
+    gains, _, _, _, _ = ota_ac.networks(env, values, margins=False)
     found.update({f"ota_ac.gain_{network}_db": gain for network, gain in gains.items()})
     found.update({f"noise.{name}": value for name, value in noise.figures(env, values).items()})
 

@@ -63,8 +63,11 @@ def loop_gain(folder, network, kind):
     return freq, loop, gain
 
 
-def networks(env, values):
-    """Gain and both margins of the four networks at the clocked operating points."""
+def networks(env, values, margins=True):
+    """Gain and both margins of the four networks at the clocked operating points.
+
+    The model takes the gains alone, so it can leave the margins out.
+    """
     folder = env["SIGNOFF_DIR"]
     gains, differential, common, op_errors, rails = {}, {}, {}, {}, {}
     for integrator in hold.INTEGRATORS:
@@ -81,6 +84,8 @@ def networks(env, values):
                                  f"{op_errors[network]:.2f} mV from the clocked one")
             freq, loop, gain = loop_gain(folder, network, "differential")
             gains[network] = measure.dc_gain_db(freq, gain, at=100.0)
+            if not margins:
+                continue
             differential[network], _ = measure.phase_margin(freq, loop)
             freq, loop, _ = loop_gain(folder, network, "common")
             common[network], _ = measure.phase_margin(freq[freq >= CM_FROM], loop[freq >= CM_FROM])

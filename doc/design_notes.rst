@@ -426,3 +426,17 @@ Swing walk that stops short
    swing, and prints span_v and swing_bounded beside them. The lower bound
    clips the model earlier than the OTA would, which can only lower its
    SNDR.
+
+The Cs1 slip at the hot corners
+   In run G4 the planted Cs1 slip was not caught: the model bench printed
+   -16.4 dB at tt, ss_cold and ff_cold but stopped at ss_hot and ff_hot,
+   and a crash is no catch. With 2 fF on the summing nodes in phi2 the
+   first OTA's input common mode is barely refreshed, junction leakage
+   moves it at 125 C, and the common-mode loop gain of the held phi1 network
+   stayed below 1 from 10 kHz up, so ota_ac found no phase margin. The model
+   takes the gains alone, and the model bench now leaves the margins out.
+   At ff_hot the walk then moved the output by 1 mV with input steps of a
+   few microvolts, whose solver noise read as 38 dB of incremental gain and
+   a swing of 0. A walk that covers less than +-0.5 V now gives only its
+   reach, as a lower bound of the swing. Both corners then read -16.4 dB
+   (model bench on the patched copy, single runs).

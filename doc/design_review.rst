@@ -35,8 +35,9 @@ checked against the first cut's benches.
      - serious
      - The swing budget is +-0.65 V at 54 dB incremental gain. ota_swing
        prints swing_v, the smaller of the two polarities.
-     - ota_swing at ss_cold, which fails its run below 0.55 V in any sample.
-       The model's clip test comes with the model.
+     - ota_swing at ss_cold, which fails its run below 0.55 V in any sample,
+       and test_clipped_first_integrator in tests/test_model.py (64.7 dB at a
+       1.25 FS clip).
    * - 3
      - One loop run was budgeted at 4 CPU-minutes, while a comparable
        transistor count costs 2.8 CPU-s a clock here, so about 21 loop runs
@@ -51,7 +52,8 @@ checked against the first cut's benches.
      - serious
      - The model takes k1 and k2 from the integrator netlist's capacitor
        ratios, and the fault is a unit slip (2f for 2p).
-     - Comes with the model; listed as pending.
+     - The fault tests/faults/cs1_unit.patch on the sndr row of
+       signoff/vesdm2.toml, caught at every corner in run G5.
    * - 5
      - With 3 ns non-overlap and td = 10 ns, phi2d stayed closed 7 ns into
        phi1, shorting the input source to a reference at every edge.
@@ -157,9 +159,14 @@ findings below are numbered within this review.
      - The planned noise model took the OTA's white noise at its density,
        while its sampled in-band part is about 20 times larger.
      - serious
-     - The noise bench prints the white floor and the 1/f coefficient
-       separately for the model.
-     - The model's white-noise test comes with the model.
+     - The noise bench prints the white floor, the 1/f coefficient and
+       bandwidth_hz, the OTA's own thermal noise across the sampling
+       capacitors integrated over frequency and divided by the white floor
+       squared. The model adds the white floor times that bandwidth to the
+       input of every clock.
+     - test_white_noise_in_band and test_white_sequence_variance in
+       tests/test_model.py, the integrated_power tests in
+       tests/test_spectrum.py, and bandwidth_hz at every corner in run G4.
    * - 7
      - stimulus.run killed a deck after 1800 s, a time-out in seconds that
        fails a correct run on a slower machine.

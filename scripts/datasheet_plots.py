@@ -41,6 +41,8 @@ RUNS = 4
 # the ota_ac bench prints its margins with two decimals
 PM_DIGITS = 0.005 + 1e-9
 
+NOISE_SHOWN_HZ = 10e6
+
 FIGSIZE = (6.0, 3.5)
 DPI = 100
 
@@ -294,7 +296,9 @@ def plot_noise(noise, path):
     figure, axes = new_figure()
     for corner in CORNERS:
         _, freq, density = noise[corner]
-        axes.loglog(freq, density * 1e9, label=corner)
+        # above the closed loop's bandwidth the output no longer refers to the input
+        shown = freq <= NOISE_SHOWN_HZ
+        axes.loglog(freq[shown], density[shown] * 1e9, label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise density (nV/rtHz)")
     # labels on a 1-2-5 sequence, the decades being too few for the default ones

@@ -359,9 +359,13 @@ def swing_bound(vout, vin, limit_db=54.0, span=0.5):
     The gain is taken over +-span, or over the smaller span that the walk
     covers (span_v).  A side whose incremental gain stays above limit_db to
     its end gives that end as its swing, and bounded then says that swing_v
-    is only a lower bound.
+    is only a lower bound.  A walk that covers less than +-span gives its
+    reach as that bound, because its input steps may be too small for the
+    incremental gain.
     """
     _, gain_db, gain_span, sides = _swing(vout, vin, limit_db, span)
+    if gain_span < span:
+        return gain_db, gain_span, gain_span, True
     swing_v, bounded = min((end, True) if swing is None else (swing, False)
                            for swing, end in sides.values())
     return gain_db, swing_v, gain_span, bounded

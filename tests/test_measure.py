@@ -396,18 +396,26 @@ def test_swing_bound_of_a_short_walk(positive, negative):
     short = (vout < 0.4) & (vout > -0.45)
     gain_db, swing_v, span_v, bounded = measure.swing_bound(vout[short], vin[short])
     assert bounded
-    assert swing_v == pytest.approx(vout[short].max())
-    assert span_v == pytest.approx(vout[short].max())
+    assert swing_v == span_v == pytest.approx(vout[short].max())
     step = (positive * math.atanh(span_v / positive) + negative * math.atanh(span_v / negative)) / A0
     assert gain_db == pytest.approx(20 * math.log10(2 * span_v / step), abs=0.05)
 
 
+def test_swing_bound_of_a_walk_with_tiny_steps():
+    # a millivolt walk whose input is mostly solver noise reads as low gain
+    vout, vin = tanh_ota(0.8, 0.8)
+    vout, vin = vout * 1e-3, vin * 1e-3 + np.random.default_rng(4).normal(0.0, 2e-6, vout.size)
+    _, swing_v, span_v, bounded = measure.swing_bound(vout, vin)
+    assert bounded
+    assert swing_v == span_v == pytest.approx(0.98e-3 * 0.8)
+
+
 def test_swing_bound_takes_a_measured_side_below_a_bound():
-    vout, vin = tanh_ota(0.8, 0.5)
+    vout, vin = tanh_ota(0.8, 0.6)
     short = vout < 0.7
     gain_db, swing_v, _, bounded = measure.swing_bound(vout[short], vin[short])
     assert not bounded
-    assert swing_v == pytest.approx(tanh_swing(0.5), abs=0.003)
+    assert swing_v == pytest.approx(tanh_swing(0.6), abs=0.003)
 
 
 def test_swing_bound_rejects():

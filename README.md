@@ -28,39 +28,40 @@ predicts the SNDR at each corner from block simulations at that corner, and
 
 ## Results
 
-The figures below come from run G, the whole CI on a clean clone. The OTA
+The figures below come from run G4, the whole CI on a clean clone. The OTA
 rows are judged on the extracted OTA (signoff's table words every row "on
 the schematic" in this configuration, where only the OTA has a layout), the
 others on transistors with the extracted OTA in both integrators, and the
-clock generator and comparator on their schematics. Rows marked pending stand
-in `signoff/pending` with their reason.
+clock generator and comparator on their schematics, and the sndr rows on the
+model with its parameters simulated at each corner.
 
 | Row | Limit | Figures | Runs | Status |
 |---|---|---|---|---|
-| dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt (0, 0 and 0.0158 % FS at xin = -0.5, 0 and 0.5) | G | met |
-| dc_mean | at most 2 % FS | 0 to 0.0474 % FS over the five corners and three inputs, worst at ff_cold, xin = -0.5 | G | met |
-| ota_gain | at least 60 dB | 66.51 dB at ss_hot, 66.51 to 67.28 dB over the corners | G | met on the extraction |
-| phase_margin_differential | at least 45 deg | 55.36 deg at ff_hot, 55.36 to 59.29 deg over the corners | G | met on the extraction |
-| phase_margin_common_mode | at least 45 deg | 70.17 deg at ff_hot, 70.17 to 75.68 deg over the corners | G | met on the extraction |
-| settling | at most 0.1 % | 0.00040 % at ss_hot (0.00032 at ss_cold) | G | met on the extraction |
-| ota_gain_mismatch | at least 54 dB | 65.79 dB in sample 23 of 40 at ss_cold (65.79 to 67.50) | G | met on the extraction |
-| sndr | at least 74 dB | | | pending: the model's benches are not built |
-| power | at most 450 uW | 186.7 uW at tt, xin = 0 | G | met |
-| model_agreement | at most 1 % FS | | | pending: the model's benches are not built |
-| startup | at most 32 us | 7.5 us at ff_cold (1.0 to 7.5) | G | met |
-| sndr_stretch | at least 80 dB | | | stretch, pending with the model |
-| input_noise | at most 60 nV/rtHz | 125.9 nV/rtHz at ff_hot (85.5 to 125.9) | G | stretch, missed |
-| clock_delay | 2 to 10 ns | 2.98 (ff_cold) to 6.72 ns (ss_hot) | G | met at every corner |
-| clock_nonoverlap | 3 to 20 ns | 5.09 (ff_cold) to 11.32 ns (ss_hot) | G | met at every corner |
-| comparator_hysteresis | at most 5 mV | 0.062 to 0.064 mV | G | met at every corner |
+| dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt (0, 0 and 0.0158 % FS at xin = -0.5, 0 and 0.5) | G4 | met |
+| dc_mean | at most 2 % FS | 0 to 0.0474 % FS over the five corners and three inputs, worst at ff_cold, xin = -0.5 | G4 | met |
+| ota_gain | at least 60 dB | 66.51 dB at ss_hot, 66.51 to 67.28 dB over the corners | G4 | met on the extraction |
+| phase_margin_differential | at least 45 deg | 55.36 deg at ff_hot, 55.36 to 59.29 deg over the corners | G4 | met on the extraction |
+| phase_margin_common_mode | at least 45 deg | 70.17 deg at ff_hot, 70.17 to 75.68 deg over the corners | G4 | met on the extraction |
+| settling | at most 0.1 % | 0.00040 % at ss_hot (0.00032 at ss_cold) | G4 | met on the extraction |
+| ota_gain_mismatch | at least 54 dB | 65.79 dB in sample 23 of 40 at ss_cold (65.79 to 67.50) | G4 | met on the extraction |
+| sndr | at least 74 dB | 79.28 dB at ff_hot, 79.28 to 83.36 dB over the corners | G4 | met on the model |
+| power | at most 450 uW | 186.7 uW at tt, xin = 0 | G4 | met |
+| model_agreement | at most 1 % FS | 0.0474 % FS at tt and ff_cold, 0 to 0.0474 % FS over the corners at xin = 0.5 | G4 | met |
+| startup | at most 32 us | 7.5 us at ff_cold (1.0 to 7.5) | G4 | met |
+| sndr_stretch | at least 80 dB | 79.28 dB at ff_hot, 80.31 dB or more elsewhere | G4 | stretch, missed at ff_hot |
+| input_noise | at most 60 nV/rtHz | 125.9 nV/rtHz at ff_hot (85.5 to 125.9) | G4 | stretch, missed |
+| clock_delay | 2 to 10 ns | 2.98 (ff_cold) to 6.72 ns (ss_hot) | G4 | met at every corner |
+| clock_nonoverlap | 3 to 20 ns | 5.09 (ff_cold) to 11.32 ns (ss_hot) | G4 | met at every corner |
+| comparator_hysteresis | at most 5 mV | 0.062 to 0.064 mV | G4 | met at every corner |
 
-Every row also holds at the four crossings of the ranges (run K), and the
-matching figures come from runs G and MM, in `doc/crossings.rst`:
+Every transistor row also held at the four crossings of the ranges (run K,
+in `doc/crossings.rst`, where the model was not run). The matching figures
+come from runs G4 and MM:
 
 | Figure | Samples | Mean | Standard deviation | Range | Run |
 |---|---|---|---|---|---|
-| first OTA input offset, ss_cold | 40 | 0.45 mV | 2.20 mV | -5.23 to +5.29 mV | G |
-| first OTA swing_v, ss_cold | 40 | | | 0.779 to 0.897 V | G |
+| first OTA input offset, ss_cold | 40 | 0.45 mV | 2.20 mV | -5.23 to +5.29 mV | G4 |
+| first OTA swing_v, ss_cold | 40 | | | 0.779 to 0.897 V | G4 |
 | comparator input offset, tt | 40 | 0.03 mV | 11.17 mV | -31.0 to +19.0 mV | MM |
 | first-integrator settling error, ss_cold | 5 | | | 0.00026 to 0.00169 % | MM |
 
@@ -71,6 +72,7 @@ Runs:
 | G | `bash .ci/run` on a clean clone of commit 85f9a05 with the shared folder beside it, an empty HOME and CI=true: pytest 85 passed, then `signoff run signoff/ota.toml`, which ended `SIGNOFF PASS ota: 6 passed` (drc, lvs, pex, spec on the extraction at the five corners, all three faults caught); `signoff run signoff/vesdm2.toml` ended `SIGNOFF OPEN vesdm2 (not signed off): 1 passed; open: spec`, 12 of 14 rows met with sndr and model_agreement pending; exit 0, 37.2 minutes of wall time and 254.5 CPU-minutes (15,190 s user and 79 s system, from `/usr/bin/time` around `.ci/run`) | this machine, 2026-12-23, 8 cores, beside one plain ngspice run |
 | G2 | `bash .ci/run` as in G on a clean clone of commit 5941069, which adds the model core and its tests: pytest 165 passed, the same two verdicts and the same figures in every row; exit 0, 32.9 minutes of wall time and 231.3 CPU-minutes (13,804 s user and 71 s system), alone on the machine | this machine, 2026-12-23, 8 cores |
 | G3 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 70b7f75 (the shared comparator fixture and the model's shared window), with the shared folder beside it, an empty HOME and CI=true: pytest 165 passed, the same two verdicts and the same figures in every row; exit 0, 31.8 minutes of wall time and 222.0 CPU-minutes (13,254 s user and 68 s system), alone on the machine; the longest bench was loop_dc at ff_cold, xin = 0, about 719 s from the first to the last file of its run folder | this machine, 2026-12-24, 8 cores |
+| G4 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 2540b90 (the model and agreement benches and the Cs1 fault), with the shared folder beside it, an empty HOME and CI=true, alone on the machine: pytest 223 passed; `SIGNOFF PASS ota: 6 passed`; `signoff run signoff/vesdm2.toml` met all 14 rows (spec 14 of 14) but ended `SIGNOFF FAIL vesdm2`, because the Cs1 fault made the model bench stop at ss_hot and ff_hot instead of printing a figure there (design notes, The Cs1 slip at the hot corners); exit 1, 45.7 minutes of wall time and 296.3 CPU-minutes (17,677 s user and 103 s system) | this machine, 2026-12-24, 8 cores |
 | K | `make crossings CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | MM | `make mismatch CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | B | the loop deck of commit f18cb25 in plain ngspice at the five corners, xin = 0.5, eight runs at once | the same machine |
@@ -78,6 +80,7 @@ Runs:
 | T, T2 | the loop deck at xin = 0.5 in plain ngspice with gear, reltol 1e-4, chgtol 1e-16, no bypass and a 2 ns ceiling: T at tt and ff_cold (2411 and 2633 CPU-s), T2 at the other three corners and the four crossings (1236 to 1480 CPU-s) | the same machine |
 | S | `signoff sim signoff/vesdm2.toml BENCH --corner C` for single benches on commit f18cb25 and its parent, under `/usr/bin/time` | the same machine, beside the runs of T2 |
 | L | `signoff sim signoff/vesdm2.toml loop_dc --corner C --at xin=0.5` at the five corners at once, on the loop deck without bypass (commit faa5904), each under `/usr/bin/time` | the same machine, beside two other runs |
+| M | `signoff sim signoff/vesdm2.toml model` (and `agreement` at tt) on the model bench of commit 2540b90 and the one before it, under `/usr/bin/time`, up to four runs at once | the same machine |
 | X4 | `signoff sim signoff/vesdm2.toml ota_swing` without samples at the five corners on commit 1cffd95 | the same machine |
 | C | `signoff sim signoff/vesdm2.toml clock_generator comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on the fingered logic of commit 3a1782f | the same machine |
 
@@ -87,14 +90,12 @@ ff_hot. At ff_cold the OTA stayed above 54 dB to the end of the walk (1.23 V),
 so the bench could not place swing_v and failed its run there. That corner
 is not one of the row's.
 
-## Not built yet
+## Open items
 
-The model core is in `model/` with its tests, but the model and agreement
-benches, the sndr and model_agreement rows, the Cs1 unit-slip fault and the
-datasheet are not built. The whole CI exceeds its CPU budget, and at two
-crossings the loop deck's windowed mean differs from a tight run's by more
-than 0.02% FS. Each stands in `signoff/pending` with its reason, and CI
-prints that list.
+Two figures stay unmet after their recorded attempts: the CPU time of the
+whole CI (cpu_budget) and the loop deck's agreement with a tight run at two
+crossings (loop_settings_tight). Each stands in `signoff/pending` with its
+reason and its best figure, and CI prints that list.
 
 ## Setting up
 
@@ -115,6 +116,7 @@ matplotlib and pytest at the versions in `requirements.txt`).
 | `make signoff` | the whole sign-off of both configurations, as CI does in `.ci/run` |
 | `make crossings` | the block benches and the loop at the crossings of the ranges, outside CI |
 | `make mismatch` | the comparator's offset over 40 mismatch samples (comparator_offset) and the settling over 5, outside CI |
+| `make datasheet` | redraws the datasheet's plots in `doc/` from the run folder of an earlier `make signoff` (or `DATASHEET_RUN=folder`) |
 
 `make tables` writes the gm/ID and gate-delay tables to `build/tables/`.
 `CORES` sets the parallel runs of the last two targets (default 4).
@@ -266,19 +268,23 @@ CPU time of single runs:
 | startup | tt | 34 | S |
 | ota_swing, no samples | ss_cold | 37 (45 without bypass) | S |
 | comparator | tt | 143 | C |
+| model | tt, ss_hot, ff_cold | 149, 147, 155 | M |
+| agreement | tt | 747 | M |
 
 The runs of B shared the machine eight at a time, and those of S ran beside
-the seven runs of T2, so a run alone may read lower. The whole CI, run G,
-took 254.5 CPU-minutes (37.2 minutes on this eight-core machine), and run
-G2, alone on the machine, 231.3 CPU-minutes (32.9 minutes), and run G3
-222.0 (31.8 minutes), against 353
-before bypass and against the 120 that would let it pass on a two-core
-machine. Most of it is the fifteen loop runs, each near 600 CPU-s in run B, and the 40
-swing samples, about 37 CPU-s each. The figure stands in `signoff/pending` as
-cpu_budget.
+the seven runs of T2, so a run alone may read lower. The whole CI took 222.0
+CPU-minutes in run G3 (31.8 minutes on this eight-core machine), before the
+model, and 296.3 CPU-minutes in run G4 (45.7 minutes), with the model bench
+and its fault at every corner and the agreement bench, which runs the loop
+once more at each corner. Against 353 before bypass, it still misses the 120
+that would let it pass on a two-core machine and the 160 set for the whole
+specification. Most of it is the twenty loop runs, each near 650 CPU-s, and
+the 40 swing samples, about 37 CPU-s each. The figure stands in
+`signoff/pending` as cpu_budget.
 
 ## Documents
 
+`doc/datasheet.rst` is the reference manual of the IP, with its plots from run G4.
 `doc/design_review.rst` keeps the findings of the design reviews with the test
 or run that covers each, and `doc/design_notes.rst` the design failures met
 so far with their causes and fixes.
