@@ -206,7 +206,7 @@ The sign-off corners are these:
 Results
 -------
 
-The figures below come from run G4, the whole CI on a clean clone (README,
+The figures below come from run G5, the whole CI on a clean clone (README,
 Runs). The first thirteen rows are the specification's, and the clock and
 comparator rows are the project's own. A row judged at fewer corners shows
 n/a at the others, and each figure is in the unit of its limit. dc_mean gives
@@ -421,7 +421,7 @@ over four noise seeds. The agreement row compares the windowed mean of the
 loop on transistors at xin = 0.5 with the model's over the same window, with
 the model's parameters from the same corner.
 
-The parameters and figures of run G4 (model and agreement benches):
+The parameters and figures of run G5 (model and agreement benches):
 
 .. list-table::
    :header-rows: 1
@@ -511,7 +511,7 @@ at tt, kT/C gives 3.2e-11 V^2, the sampled white noise 7.5e-11 V^2 and the
 81 dB rather than the 86.7 dB that kT/C alone allows at 125 C.
 
 ``make datasheet`` regenerates the plots of this manual from a named sign-off
-run with ``scripts/datasheet_plots.py``. Those below come from run G4.
+run with ``scripts/datasheet_plots.py``. Those below come from run G5.
 
 .. image:: sndr_level.png
 
@@ -526,7 +526,7 @@ Model output spectrum for the -6 dBFS sine at the same two corners.
 Power and start-up
 ------------------
 
-The modulator draws 186.7 uW at tt and 1.8 V with xin = 0 (run G4), taken as
+The modulator draws 186.7 uW at tt and 1.8 V with xin = 0 (run G5), taken as
 vdd times the mean supply current over the last 224 clocks. The figure
 includes the 10 uA bias current, which the testbench draws from the same
 supply.
@@ -537,7 +537,7 @@ bias current are present. The start-up testbench ramps the supply over 10 us
 with the clock running from the start, and measures the time from 90% of vdd
 until both integrators' output common modes stay within 50 mV of vcm at the
 end of every phase and the bitstream toggles. That took 1.0 to 7.5 us over the
-corners in run G4, the longest at ff_cold, and 4.0 to 7.5 us at the crossings
+corners in run G5, the longest at ff_cold, and 4.0 to 7.5 us at the crossings
 (run K). The testbenches discard the first 32 bits, because a start from a
 balanced state can leave the first decisions undecided.
 
@@ -739,7 +739,7 @@ Differential loop gain of the OTA in the network and at the corner with the
 lowest differential phase margin.
 
 The OTA is the only drawn cell. It measures 75.5 by 146.5 um and passed DRC,
-LVS (53 devices, 14 ports) and extraction in run G4. The input pairs form a
+LVS (53 devices, 14 ports) and extraction in run G5. The input pairs form a
 two-dimensional common centroid with a row of dummies around it, the 1:3
 mirrors are interdigitated with end dummies, and the cascodes, output sources
 and cmref replica are interdigitated units of one finger width. n devices sit
@@ -1108,12 +1108,12 @@ Matching
      - ss_cold
      - 40
      - 65.79 to 67.50 dB, the lowest in sample 23
-     - G4
+     - G5
    * - first OTA input offset
      - ss_cold
      - 40
      - mean 0.45 mV, standard deviation 2.20 mV, -5.23 to +5.29 mV
-     - G4
+     - G5
    * - comparator input offset
      - tt
      - 40
@@ -1161,7 +1161,7 @@ as the rms density from 0.5 to 5 MHz, flicker_k of S(f) = white^2 +
 flicker_k / f fitted from 100 Hz to 2 kHz, and the noise bandwidth. The
 figures at each corner are in the results table and in the model's table.
 
-In run G4 the density at 1 kHz spans 85.5 to 125.9 nV/rtHz over the corners,
+In run G5 the density at 1 kHz spans 85.5 to 125.9 nV/rtHz over the corners,
 the highest at ff_hot. In the band it is 1/f noise, most of it from the
 recycling mirrors and the rest mainly from the input pairs. The 60 nV/rtHz
 stretch row is not reached. Reaching it would take several times the mirrors'
@@ -1188,7 +1188,7 @@ output magnitudes at which it first falls below 54 dB, walking outward from
 zero. The testbench fails a run below 0.55 V, the swing that the loop needs.
 
 At ss_cold (1.6 V, -55 C) swing_v spans 0.779 to 0.897 V over the 40 mismatch
-samples of run G4. Without mismatch, the model bench of the same run gave
+samples of run G5. Without mismatch, the model bench of the same run gave
 0.696 V at ss_hot, the other corner at 1.6 V, 0.856 V at ss_cold, 1.086 V at
 tt and 0.981 V at ff_hot. At ff_cold the gain stays above 54 dB to the end of
 the walk (1.23 V), so the swing bench cannot place swing_v there, and the

@@ -166,7 +166,7 @@ findings below are numbered within this review.
        input of every clock.
      - test_white_noise_in_band and test_white_sequence_variance in
        tests/test_model.py, the integrated_power tests in
-       tests/test_spectrum.py, and bandwidth_hz at every corner in run G4.
+       tests/test_spectrum.py, and bandwidth_hz at every corner in run G5.
    * - 7
      - stimulus.run killed a deck after 1800 s, a time-out in seconds that
        fails a correct run on a slower machine.

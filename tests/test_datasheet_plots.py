@@ -1,5 +1,4 @@
 import sys
-import warnings
 from pathlib import Path
 
 import numpy as np
@@ -9,17 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
-# matplotlib 3.10 calls pyparsing 3.3 by names it deprecates, on import and in mathtext
-with warnings.catch_warnings():
-    warnings.simplefilter("ignore", DeprecationWarning)
-    import datasheet_plots as plots  # noqa: E402
+import datasheet_plots as plots  # noqa: E402
 import measure  # noqa: E402
 from datasheet_plots import CORNERS, NETWORKS, PlotError  # noqa: E402
 
 MODEL_LOG = (CASES / "datasheet_model_log.txt").read_text()
 OTA_LOG = (CASES / "datasheet_ota_ac_log.txt").read_text()
 LOOP_FREQ = np.logspace(2, 9, 71)
-pytestmark = pytest.mark.filterwarnings("ignore::DeprecationWarning:(matplotlib|pyparsing)")
 
 SNDR = {"tt": 84.2, "ss_cold": 82.3, "ss_hot": 80.9, "ff_cold": 83.5, "ff_hot": 81.7}
 

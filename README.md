@@ -28,7 +28,7 @@ predicts the SNDR at each corner from block simulations at that corner, and
 
 ## Results
 
-The figures below come from run G4, the whole CI on a clean clone. The OTA
+The figures below come from run G5, the whole CI on a clean clone. The OTA
 rows are judged on the extracted OTA (signoff's table words every row "on
 the schematic" in this configuration, where only the OTA has a layout), the
 others on transistors with the extracted OTA in both integrators, and the
@@ -37,31 +37,31 @@ model with its parameters simulated at each corner.
 
 | Row | Limit | Figures | Runs | Status |
 |---|---|---|---|---|
-| dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt (0, 0 and 0.0158 % FS at xin = -0.5, 0 and 0.5) | G4 | met |
-| dc_mean | at most 2 % FS | 0 to 0.0474 % FS over the five corners and three inputs, worst at ff_cold, xin = -0.5 | G4 | met |
-| ota_gain | at least 60 dB | 66.51 dB at ss_hot, 66.51 to 67.28 dB over the corners | G4 | met on the extraction |
-| phase_margin_differential | at least 45 deg | 55.36 deg at ff_hot, 55.36 to 59.29 deg over the corners | G4 | met on the extraction |
-| phase_margin_common_mode | at least 45 deg | 70.17 deg at ff_hot, 70.17 to 75.68 deg over the corners | G4 | met on the extraction |
-| settling | at most 0.1 % | 0.00040 % at ss_hot (0.00032 at ss_cold) | G4 | met on the extraction |
-| ota_gain_mismatch | at least 54 dB | 65.79 dB in sample 23 of 40 at ss_cold (65.79 to 67.50) | G4 | met on the extraction |
-| sndr | at least 74 dB | 79.28 dB at ff_hot, 79.28 to 83.36 dB over the corners | G4 | met on the model |
-| power | at most 450 uW | 186.7 uW at tt, xin = 0 | G4 | met |
-| model_agreement | at most 1 % FS | 0.0474 % FS at tt and ff_cold, 0 to 0.0474 % FS over the corners at xin = 0.5 | G4 | met |
-| startup | at most 32 us | 7.5 us at ff_cold (1.0 to 7.5) | G4 | met |
-| sndr_stretch | at least 80 dB | 79.28 dB at ff_hot, 80.31 dB or more elsewhere | G4 | stretch, missed at ff_hot |
-| input_noise | at most 60 nV/rtHz | 125.9 nV/rtHz at ff_hot (85.5 to 125.9) | G4 | stretch, missed |
-| clock_delay | 2 to 10 ns | 2.98 (ff_cold) to 6.72 ns (ss_hot) | G4 | met at every corner |
-| clock_nonoverlap | 3 to 20 ns | 5.09 (ff_cold) to 11.32 ns (ss_hot) | G4 | met at every corner |
-| comparator_hysteresis | at most 5 mV | 0.062 to 0.064 mV | G4 | met at every corner |
+| dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt (0, 0 and 0.0158 % FS at xin = -0.5, 0 and 0.5) | G5 | met |
+| dc_mean | at most 2 % FS | 0 to 0.0474 % FS over the five corners and three inputs, worst at ff_cold, xin = -0.5 | G5 | met |
+| ota_gain | at least 60 dB | 66.51 dB at ss_hot, 66.51 to 67.28 dB over the corners | G5 | met on the extraction |
+| phase_margin_differential | at least 45 deg | 55.36 deg at ff_hot, 55.36 to 59.29 deg over the corners | G5 | met on the extraction |
+| phase_margin_common_mode | at least 45 deg | 70.17 deg at ff_hot, 70.17 to 75.68 deg over the corners | G5 | met on the extraction |
+| settling | at most 0.1 % | 0.00040 % at ss_hot (0.00032 at ss_cold) | G5 | met on the extraction |
+| ota_gain_mismatch | at least 54 dB | 65.79 dB in sample 23 of 40 at ss_cold (65.79 to 67.50) | G5 | met on the extraction |
+| sndr | at least 74 dB | 79.28 dB at ff_hot, 79.28 to 83.36 dB over the corners | G5 | met on the model |
+| power | at most 450 uW | 186.7 uW at tt, xin = 0 | G5 | met |
+| model_agreement | at most 1 % FS | 0.0474 % FS at tt and ff_cold, 0 to 0.0474 % FS over the corners at xin = 0.5 | G5 | met |
+| startup | at most 32 us | 7.5 us at ff_cold (1.0 to 7.5) | G5 | met |
+| sndr_stretch | at least 80 dB | 79.28 dB at ff_hot, 80.31 dB or more elsewhere | G5 | stretch, missed at ff_hot |
+| input_noise | at most 60 nV/rtHz | 125.9 nV/rtHz at ff_hot (85.5 to 125.9) | G5 | stretch, missed |
+| clock_delay | 2 to 10 ns | 2.98 (ff_cold) to 6.72 ns (ss_hot) | G5 | met at every corner |
+| clock_nonoverlap | 3 to 20 ns | 5.09 (ff_cold) to 11.32 ns (ss_hot) | G5 | met at every corner |
+| comparator_hysteresis | at most 5 mV | 0.062 to 0.064 mV | G5 | met at every corner |
 
 Every transistor row also held at the four crossings of the ranges (run K,
 in `doc/crossings.rst`, where the model was not run). The matching figures
-come from runs G4 and MM:
+come from runs G5 and MM:
 
 | Figure | Samples | Mean | Standard deviation | Range | Run |
 |---|---|---|---|---|---|
-| first OTA input offset, ss_cold | 40 | 0.45 mV | 2.20 mV | -5.23 to +5.29 mV | G4 |
-| first OTA swing_v, ss_cold | 40 | | | 0.779 to 0.897 V | G4 |
+| first OTA input offset, ss_cold | 40 | 0.45 mV | 2.20 mV | -5.23 to +5.29 mV | G5 |
+| first OTA swing_v, ss_cold | 40 | | | 0.779 to 0.897 V | G5 |
 | comparator input offset, tt | 40 | 0.03 mV | 11.17 mV | -31.0 to +19.0 mV | MM |
 | first-integrator settling error, ss_cold | 5 | | | 0.00026 to 0.00169 % | MM |
 
@@ -73,6 +73,7 @@ Runs:
 | G2 | `bash .ci/run` as in G on a clean clone of commit 5941069, which adds the model core and its tests: pytest 165 passed, the same two verdicts and the same figures in every row; exit 0, 32.9 minutes of wall time and 231.3 CPU-minutes (13,804 s user and 71 s system), alone on the machine | this machine, 2026-12-23, 8 cores |
 | G3 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 70b7f75 (the shared comparator fixture and the model's shared window), with the shared folder beside it, an empty HOME and CI=true: pytest 165 passed, the same two verdicts and the same figures in every row; exit 0, 31.8 minutes of wall time and 222.0 CPU-minutes (13,254 s user and 68 s system), alone on the machine; the longest bench was loop_dc at ff_cold, xin = 0, about 719 s from the first to the last file of its run folder | this machine, 2026-12-24, 8 cores |
 | G4 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 2540b90 (the model and agreement benches and the Cs1 fault), with the shared folder beside it, an empty HOME and CI=true, alone on the machine: pytest 223 passed; `SIGNOFF PASS ota: 6 passed`; `signoff run signoff/vesdm2.toml` met all 14 rows (spec 14 of 14) but ended `SIGNOFF FAIL vesdm2`, because the Cs1 fault made the model bench stop at ss_hot and ff_hot instead of printing a figure there (design notes, The Cs1 slip at the hot corners); exit 1, 45.7 minutes of wall time and 296.3 CPU-minutes (17,677 s user and 103 s system) | this machine, 2026-12-24, 8 cores |
+| G5 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 3366915 (the datasheet, and the model bench without margins and with a short walk's reach), with the shared folder beside it, an empty HOME and CI=true, alone on the machine: pytest 224 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every row's figure equal to G4's (values.csv compared) and the Cs1 fault caught at every corner (-16.39 dB); exit 0, 46.8 minutes of wall time and 309.5 CPU-minutes (18,462 s user and 108 s system) | this machine, 2026-12-24, 8 cores |
 | K | `make crossings CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | MM | `make mismatch CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | B | the loop deck of commit f18cb25 in plain ngspice at the five corners, xin = 0.5, eight runs at once | the same machine |
@@ -106,7 +107,8 @@ specification. Only a `SIGNOFF PASS` verdict is signed off; `SIGNOFF OPEN`
 means that every failing item is listed in `signoff/pending`.
 
 The targets install what they need into `build/venv` (numpy, scipy, gdstk,
-matplotlib and pytest at the versions in `requirements.txt`).
+matplotlib with the pyparsing it calls, and pytest, at the versions in
+`requirements.txt`).
 
 | Command | What it does |
 |---|---|
@@ -274,7 +276,7 @@ CPU time of single runs:
 The runs of B shared the machine eight at a time, and those of S ran beside
 the seven runs of T2, so a run alone may read lower. The whole CI took 222.0
 CPU-minutes in run G3 (31.8 minutes on this eight-core machine), before the
-model, and 296.3 CPU-minutes in run G4 (45.7 minutes), with the model bench
+model, and 309.5 CPU-minutes in run G5 (46.8 minutes), with the model bench
 and its fault at every corner and the agreement bench, which runs the loop
 once more at each corner. Against 353 before bypass, it still misses the 120
 that would let it pass on a two-core machine and the 160 set for the whole
@@ -284,7 +286,7 @@ the 40 swing samples, about 37 CPU-s each. The figure stands in
 
 ## Documents
 
-`doc/datasheet.rst` is the reference manual of the IP, with its plots from run G4.
+`doc/datasheet.rst` is the reference manual of the IP, with its plots from run G5.
 `doc/design_review.rst` keeps the findings of the design reviews with the test
 or run that covers each, and `doc/design_notes.rst` the design failures met
 so far with their causes and fixes.
