@@ -24,9 +24,8 @@ XIN = 0.5
 
 
 def transistor_mean(env):
-    lines = Path("benches/loop_dc.sp").read_text().splitlines()
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end") + "\n"
-    stimulus.run(env["SIGNOFF_DIR"], "loop", f".param xin={XIN}\n" + body)
+    body = f".param xin={XIN}\n" + stimulus.deck_body("benches/loop_dc.sp")
+    stimulus.run(env["SIGNOFF_DIR"], "loop", body)
     _, mean, _ = loop_dc_post.figures(env["SIGNOFF_DIR"], env["vdd"], XIN)
     return mean
 

@@ -44,8 +44,7 @@ def cap_corner(header):
 
 def comparator(folder):
     """(offset_mv, hysteresis_mv) from the comparator bench on a shorter ramp."""
-    lines = Path("benches/comparator.sp").read_text().splitlines()
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end") + "\n"
+    body = stimulus.deck_body("benches/comparator.sp")
     for old, new in RAMP.items():
         if body.count(old) != 1:
             raise SystemExit(f"benches/comparator.sp: expected {old} once")

@@ -78,6 +78,12 @@ def fixture_cells(netlist):
                    for cell in LEAVES if cell not in defined)
 
 
+def deck_body(path):
+    """A signoff deck without its title line and .end, for run() to wrap."""
+    lines = Path(path).read_text().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end") + "\n"
+
+
 def kit_cell(folder, cell):
     """Include line for a standard cell of the kit, copied from its library into folder."""
     root = os.environ.get("PDK_ROOT")
