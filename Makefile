@@ -15,7 +15,7 @@ tables: setup
 	python3 scripts/gmid.py
 	python3 scripts/delays.py
 
-loop: setup
+loop: layout
 	signoff sim signoff/vesdm2.toml loop_dc --corner tt --at xin=0.5
 
 test: setup
