@@ -21,7 +21,7 @@ import ota_ac  # noqa: E402
 import ota_swing  # noqa: E402
 import settling  # noqa: E402
 import stimulus  # noqa: E402
-from model.loop import predict_sndr  # noqa: E402
+from model.loop import noise_density, noise_shares, predict_sndr  # noqa: E402
 from model.parameters import ModelError, Parameters  # noqa: E402
 
 # signal and noise powers averaged over four noise seeds
@@ -102,6 +102,12 @@ def main():
     sndr = predict_sndr(params, SEED, runs=RUNS)
 
     print(f"sndr_db = {sndr:.3f}")
+
+    # expected in-band shares and the 1 kHz density of the model's input noise, from its parameters
+    for part, share in noise_shares(params).items():
+        print(f"share_{part}_pct = {share:.2f}")
+    print(f"sequence_1k_nv = {noise_density(params, 1e3) * 1e9:.2f}")
+
     printed = dict(vars(params))
     # the block figures behind the parameters, where their names differ
     for name, value in found.items():

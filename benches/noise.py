@@ -4,7 +4,8 @@ An estimate from .noise at the held operating point: ngspice's devices are
 silent in a transient, so the clocked circuit's sampled noise is not simulated.
 The default sparse solver is used because KLU breaks .noise.  Besides the
 density at 1 kHz, the white floor (0.5 to 5 MHz) and the 1/f coefficient of
-S(f) = white^2 + flicker_k / f (fitted from 100 Hz to 2 kHz) are printed.
+S(f) = white^2 + flicker_k / f (matched in power from 30 Hz to 2 kHz) are
+printed.
 The charge that a clock keeps is set by the voltage across the sampling
 capacitors at the end of phi2, so the OTA's own thermal noise across them,
 integrated over frequency, is what one clock samples.  bandwidth_hz is that
@@ -26,7 +27,7 @@ import measure  # noqa: E402
 import spectrum  # noqa: E402
 import stimulus  # noqa: E402
 
-SWEEP = "dec 20 100 1g"
+SWEEP = "dec 20 10 1g"
 
 
 def ota_devices():

@@ -54,14 +54,71 @@ def flicker_noise(flicker_k, count, rng):
     return np.fft.irfft(magnitude * np.exp(1j * phase), n=count)
 
 
+def sampled_white_v2(params):
+    """Variance that one clock samples of the OTA's white noise, in V^2 differential."""
+    # the sampled OTA floor aliases by its closed-loop noise bandwidth over fs/2
+    return (params.white_nv * 1e-9) ** 2 * params.noise_bandwidth_hz
+
+
 def input_noise(params, count, rng):
     """Noise at the first integrator's input, in FS, one sample per clock."""
-    # the sampled OTA floor aliases by its closed-loop noise bandwidth over fs/2
-    white_v2 = params.ktc_v2 + (params.white_nv * 1e-9) ** 2 * params.noise_bandwidth_hz
+    white_v2 = params.ktc_v2 + sampled_white_v2(params)
     noise = rng.standard_normal(count) * math.sqrt(white_v2) / FS_V
     if params.flicker_k > 0:
         noise += flicker_noise(params.flicker_k / FS_V ** 2, count, rng)
     return noise
+
+
+def noise_density(params, freq_hz):
+    """One-sided density of the input_noise sequence at freq_hz, in V/rtHz differential.
+
+    The white draws spread their variance evenly up to fs/2, and the 1/f part
+    holds flicker_k / f at every bin, so the density follows from the
+    parameters alone.
+    """
+    if isinstance(freq_hz, bool) or not isinstance(freq_hz, numbers.Real) \
+            or not 0 < freq_hz <= CLOCK_HZ / 2:
+        raise ModelError(f"frequency {freq_hz!r} is not within 0 to fs/2")
+    white = (params.ktc_v2 + sampled_white_v2(params)) / (CLOCK_HZ / 2)
+    return math.sqrt(white + params.flicker_k / freq_hz)
+
+
+def band_noise(params, points=FFT_POINTS):
+    """Expected in-band power of each part of the input noise in FS^2, as the SNDR counts it.
+
+    The parts are the OTA's sampled white noise, its 1/f noise and kT/C.  Each
+    bin's power is taken under the periodic Hann window of spectrum(), which
+    adds a sixteenth of each neighbour's power to a quarter of the bin's own,
+    and is scaled so that a white part gives its density times the bins' width.
+    """
+    tone, band = tone_bin(points), band_bins(points)
+    if not LOW_BINS + SIGNAL_SIDE_BINS <= tone <= band - SIGNAL_SIDE_BINS:
+        raise ModelError(f"tone bin {tone} does not fit in the band of {points} points")
+    counted = np.array([k for k in range(LOW_BINS, band + 1) if abs(k - tone) > SIGNAL_SIDE_BINS])
+    step = CLOCK_HZ / points
+    freq = np.arange(band + 2) * step
+
+    # one-sided density of each part at every bin up to one past the band
+    flicker = np.zeros(freq.size)
+    flicker[1:] = params.flicker_k / freq[1:]
+    densities = {"white": np.full(freq.size, sampled_white_v2(params) / (CLOCK_HZ / 2)),
+                 "flicker": flicker,
+                 "ktc": np.full(freq.size, params.ktc_v2 / (CLOCK_HZ / 2))}
+
+    powers = {}
+    for part, density in densities.items():
+        windowed = 0.25 * density[counted] + 0.0625 * (density[counted - 1] + density[counted + 1])
+        powers[part] = float(windowed.sum() / 0.375 * step / FS_V ** 2)
+    return powers
+
+
+def noise_shares(params, points=FFT_POINTS):
+    """{part: percent} of the expected in-band input noise, the parts as in band_noise."""
+    powers = band_noise(params, points)
+    total = sum(powers.values())
+    if not total > 0:
+        raise ModelError("the model has no input noise in the band")
+    return {part: 100 * power / total for part, power in powers.items()}
 
 
 def simulate(params, u, seed=1):

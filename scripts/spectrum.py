@@ -3,7 +3,8 @@
 import numpy as np
 
 WHITE_BAND = (0.5e6, 5e6)
-FLICKER_BAND = (100.0, 2e3)
+# 1/f from 30 Hz rather than a fitted exponent, so that the model and its readers keep their parameters
+FLICKER_BAND = (30.0, 2e3)
 FLATNESS = 1.05
 MIN_POINTS = 3
 
@@ -29,6 +30,9 @@ def _spectrum(freq, density):
 def _band(freq, density, band):
     freq, density = _spectrum(freq, density)
     low, high = band
+    if freq[0] > low or freq[-1] < high:
+        raise SpectrumError(f"the sweep covers {freq[0]:.3g} to {freq[-1]:.3g} Hz, not the whole band "
+                            f"from {low:.3g} to {high:.3g} Hz")
     inside = (freq >= low) & (freq <= high)
     if np.count_nonzero(inside) < MIN_POINTS:
         raise SpectrumError(f"fewer than {MIN_POINTS} points from {low:.3g} to {high:.3g} Hz "
@@ -51,22 +55,28 @@ def white_floor(freq, density, band=WHITE_BAND, flatness=FLATNESS):
 def flicker_coefficient(freq, density, white, band=FLICKER_BAND):
     """flicker_k of S(f) = white^2 + flicker_k / f, in the square of the density's unit times Hz.
 
-    The fit minimizes the relative error of S over band, so that every point
-    of a spectrum falling over decades weighs the same.
+    flicker_k / f is given the power of the density's excess over the white
+    floor across band, which makes flicker_k the mean of f (S - white^2) over
+    log f.  The loop model uses the 1/f term for the band's noise power alone,
+    and a fit to the shape of a spectrum that falls faster than 1/f leaves
+    part of that power out.
     """
-    values_freq, values = _band(freq, density, band)
+    _band(freq, density, band)
+    freq, density = _spectrum(freq, density)
     if not (np.isfinite(white) and white >= 0):
         raise SpectrumError(f"white floor {white!r} is not a non-negative number")
-    power = values ** 2
-    excess = power - white ** 2
-    inverse = 1.0 / values_freq
-    weight = 1.0 / power ** 2
-    flicker = float(np.sum(weight * inverse * excess) / np.sum(weight * inverse ** 2))
+
+    # the band's own ends are interpolated, so that the figure does not move with the sweep's grid
+    log_freq = np.log(freq)
+    ends = np.log(band)
+    inside = (log_freq > ends[0]) & (log_freq < ends[1])
+    grid = np.concatenate(([ends[0]], log_freq[inside], [ends[1]]))
+    excess = np.interp(grid, log_freq, freq * (density ** 2 - white ** 2))
+    flicker = float(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(grid)) / (ends[1] - ends[0]))
     if not flicker > 0:
         raise SpectrumError(f"no 1/f excess over the white floor from {band[0]:.3g} to "
                             f"{band[1]:.3g} Hz")
     return flicker
-
 
 
 def integrated_power(freq, density, tail_limit=0.05):

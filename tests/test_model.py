@@ -59,10 +59,49 @@ def test_tone_and_band():
     assert loop.band_bins(loop.FFT_POINTS) * CLOCK_HZ / loop.FFT_POINTS == pytest.approx(1953.125)
 
 
+# the ideal loop's known answer is taken under one convention: a periodic hann window over 65536
+# points, a sine of 0.5 FS (-6 dBFS) starting at phase zero in bin 32 (488.3 Hz), the signal in
+# bins 31 to 33 and the noise in every other bin from 2 to 128. the sine's phase alone moves one
+# record by several dB (93.4 dB at a quarter period)
+def convention_sqnr(bits):
+    points = len(bits)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    power = np.abs(np.fft.rfft(bits * window)) ** 2
+    signal = power[31:34].sum()
+    return 10 * math.log10(signal / (power[2:129].sum() - signal))
+
+
+def error_feedback_bits(u):
+    """MOD2 as error feedback around a sign quantizer, V = z^-2 U + (1 - z^-1)^2 E."""
+    bits = np.empty(len(u))
+    last_error = error_before = 0.0
+    for n in range(len(u)):
+        quantizer_input = (u[n - 2] if n >= 2 else 0.0) - 2 * last_error + error_before
+        bits[n] = 1.0 if quantizer_input >= 0 else -1.0
+        last_error, error_before = bits[n] - quantizer_input, last_error
+    return bits
+
+
+def convention_sine(phase):
+    return 0.5 * np.sin(2 * np.pi * 32 * np.arange(65536) / 65536 + phase)
+
+
+# with k1 = k2 = 0.5 and E taken against 4 y2, the model's two delaying integrators give exactly
+# V = z^-2 U + (1 - z^-1)^2 E. the sign does not see that gain of 4, so both loops take the same
+# decisions unless rounding in the last place moves a quantizer input across zero, and their
+# bitstreams must agree bit for bit
+@pytest.mark.parametrize("phase", [0.0, math.pi / 2])
+def test_error_feedback_loop_takes_the_same_bits(phase):
+    u = convention_sine(phase)
+    assert np.array_equal(loop.simulate(IDEAL, u), error_feedback_bits(u))
+
+
 def test_ideal_sqnr(ideal_sndr):
-    # the vesdm2 architecture (Loop) gives 98.9 dB for these equations; the window and the
-    # bins counted as signal move a figure of this kind by about 0.3 dB
-    assert ideal_sndr == pytest.approx(98.9, abs=0.5)
+    u, tone = loop.sine()
+    assert tone == 32 and np.array_equal(u, convention_sine(0.0))
+    known = convention_sqnr(error_feedback_bits(u))
+    assert known == pytest.approx(99.12, abs=0.01)
+    assert ideal_sndr == pytest.approx(known, abs=1e-9)
 
     # linear model of MOD2 (R. Schreier and G. C. Temes, Understanding Delta-Sigma Data
     # Converters, chapter "The second-order delta-sigma modulator"): a white error of delta^2/12
@@ -124,6 +163,110 @@ def test_white_sequence_variance():
     sequence = loop.input_noise(params, 65536, np.random.default_rng(2))
     expected = (1.1e-8 + (20e-9) ** 2 * 8e6) / FS_V ** 2
     assert np.var(sequence) / expected == pytest.approx(1.0, abs=0.03)
+
+
+def test_density_of_white_sequences():
+    ktc_only = dataclasses.replace(IDEAL, ktc_v2=1.1e-8)
+    ota_only = dataclasses.replace(IDEAL, white_nv=20.0, noise_bandwidth_hz=8e6)
+    # 1.1e-8 V^2 and (20 nV)^2 8 MHz spread over 500 kHz
+    assert loop.noise_density(ktc_only, 1e3) == pytest.approx(148.324e-9, rel=1e-5)
+    assert loop.noise_density(ota_only, 1e3) == pytest.approx(80e-9, rel=1e-12)
+    assert loop.noise_density(ota_only, 37.0) == loop.noise_density(ota_only, 4.1e5)
+
+    count = 65536
+    for params in (ktc_only, ota_only):
+        sequence = loop.input_noise(params, count, np.random.default_rng(3)) * FS_V
+        periodogram = 2 * np.abs(np.fft.rfft(sequence)[1:count // 2]) ** 2 / (count * CLOCK_HZ)
+        assert np.mean(periodogram) / loop.noise_density(params, 1e3) ** 2 == pytest.approx(1.0, abs=0.02)
+
+
+def test_density_with_flicker():
+    params = dataclasses.replace(IDEAL, white_nv=20.0, noise_bandwidth_hz=8e6, flicker_k=1e-11)
+    assert loop.noise_density(params, 1e3) == pytest.approx(math.sqrt(6.4e-15 + 1e-14), rel=1e-12)
+    flicker_only = dataclasses.replace(IDEAL, flicker_k=1e-11)
+    assert loop.noise_density(flicker_only, 250.0) == pytest.approx(200e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("freq", [0.0, -1e3, math.nan, math.inf, 5.1e5, True, "1e3", None])
+def test_density_at_a_bad_frequency(freq):
+    with pytest.raises(ModelError, match="frequency"):
+        loop.noise_density(IDEAL, freq)
+
+
+def test_band_noise_of_the_white_parts():
+    params = dataclasses.replace(IDEAL, ktc_v2=1.1e-8, white_nv=20.0, noise_bandwidth_hz=8e6)
+    powers = loop.band_noise(params)
+    step = CLOCK_HZ / loop.FFT_POINTS
+    bins = len(counted_noise_bins())
+    assert powers["ktc"] == pytest.approx(1.1e-8 / 5e5 * step * bins / FS_V ** 2, rel=1e-12)
+    assert powers["white"] == pytest.approx(3.2e-9 / 5e5 * step * bins / FS_V ** 2, rel=1e-12)
+    assert powers["flicker"] == 0.0
+
+
+@pytest.mark.parametrize("ktc_v2, white_nv, ktc_pct", [
+    (1.1e-8, 20.0, 100 * 1.1e-8 / 1.42e-8),
+    (3.2e-9, math.sqrt(1.1e-8 / 8e6) * 1e9, 100 * 3.2e-9 / 1.42e-8),
+])
+def test_shares_of_unequal_parts_in_both_orders(ktc_v2, white_nv, ktc_pct):
+    params = dataclasses.replace(IDEAL, ktc_v2=ktc_v2, white_nv=white_nv, noise_bandwidth_hz=8e6)
+    shares = loop.noise_shares(params)
+    assert shares["ktc"] == pytest.approx(ktc_pct, rel=1e-9)
+    assert shares["white"] == pytest.approx(100 - ktc_pct, rel=1e-9)
+    assert shares["flicker"] == 0.0
+
+
+def windowed_band_power(sequence):
+    """In-band power of a sequence in FS^2 from the model's own spectrum, bins and window."""
+    # a periodic hann window keeps 0.375 of a white sequence's power
+    power = loop.spectrum(sequence)[counted_noise_bins()]
+    return power.sum() / 0.375 * 2 / len(sequence) ** 2
+
+
+def test_band_noise_of_white_sequences():
+    for part, change in (("ktc", {"ktc_v2": 1.1e-8}),
+                         ("white", {"white_nv": 20.0, "noise_bandwidth_hz": 8e6})):
+        params = dataclasses.replace(IDEAL, **change)
+        measured = np.mean([windowed_band_power(loop.input_noise(params, loop.FFT_POINTS,
+                                                                 np.random.default_rng(seed)))
+                            for seed in range(32)])
+        # 124 bins over 32 seeds scatter by about 1.6%
+        assert measured / loop.band_noise(params)[part] == pytest.approx(1.0, abs=0.06)
+
+
+def test_band_noise_of_the_flicker_sequence():
+    params = dataclasses.replace(IDEAL, flicker_k=4.6e-12)
+    sequence = loop.input_noise(params, loop.FFT_POINTS, np.random.default_rng(4))
+
+    # the window adds neighbouring bins with their phases, and one record of 1/f noise moves
+    # by about 18% with them. each bin taken alone and added without its phase gives the mean
+    # over random phases, which band_noise must equal
+    magnitudes = np.abs(np.fft.rfft(sequence))
+    expected = 0.0
+    for index in range(loop.band_bins(loop.FFT_POINTS) + 2):
+        single = np.zeros(magnitudes.size, dtype=complex)
+        single[index] = magnitudes[index]
+        expected += windowed_band_power(np.fft.irfft(single, n=sequence.size))
+    assert loop.band_noise(params)["flicker"] == pytest.approx(expected, rel=1e-9)
+
+    # the window's leakage from bin 1 adds about 2% to the plain sum of flicker_k / f
+    step = CLOCK_HZ / loop.FFT_POINTS
+    plain = sum(4.6e-12 / (k * step) * step for k in counted_noise_bins()) / FS_V ** 2
+    assert 1.01 < expected / plain < 1.03
+
+
+def test_shares_add_up():
+    params = Parameters.from_figures(FIGURES, temperature_c=27.0)
+    shares = loop.noise_shares(params)
+    assert list(shares) == ["white", "flicker", "ktc"]
+    assert sum(shares.values()) == pytest.approx(100.0, abs=1e-9)
+    assert all(0 < share < 100 for share in shares.values())
+
+
+def test_shares_without_noise_or_band():
+    with pytest.raises(ModelError, match="no input noise"):
+        loop.noise_shares(IDEAL)
+    with pytest.raises(ModelError, match="does not fit"):
+        loop.band_noise(dataclasses.replace(IDEAL, ktc_v2=1e-8), points=1024)
 
 
 def test_capacitors_of_the_netlists():

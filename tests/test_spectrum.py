@@ -13,9 +13,13 @@ WHITE = 20e-9
 FLICKER = 4e-12
 
 
-def density(stop=10e6, white=WHITE, flicker=FLICKER):
-    freq = np.logspace(2, np.log10(stop), 20 * int(round(np.log10(stop / 100))) + 1)
-    return freq, np.sqrt(white ** 2 + flicker / freq)
+def sweep(start=10.0, stop=10e6):
+    return np.logspace(np.log10(start), np.log10(stop), 20 * int(round(np.log10(stop / start))) + 1)
+
+
+def density(start=10.0, stop=10e6, white=WHITE, flicker=FLICKER, exponent=1.0):
+    freq = sweep(start, stop)
+    return freq, np.sqrt(white ** 2 + flicker / freq * (freq / 1e3) ** (1 - exponent))
 
 
 def test_known_spectrum():
@@ -25,10 +29,41 @@ def test_known_spectrum():
     assert flicker_coefficient(freq, values, white) == pytest.approx(FLICKER, rel=0.02)
 
 
+@pytest.mark.parametrize("exponent", [1.16, 0.9])
+def test_power_of_a_steeper_or_flatter_spectrum(exponent):
+    # flicker_k / f must carry the band's excess power, which for flicker (f / 1 kHz)^(1 - a) / f^a
+    # from f1 to f2 is flicker 1 kHz^(a - 1) (f1^(1 - a) - f2^(1 - a)) / (a - 1)
+    freq, values = density(exponent=exponent)
+    low, high = 30.0, 2e3
+    power = FLICKER * 1e3 ** (exponent - 1) * (low ** (1 - exponent) - high ** (1 - exponent)) \
+        / (exponent - 1)
+    assert flicker_coefficient(freq, values, WHITE) == pytest.approx(power / np.log(high / low),
+                                                                      rel=1e-4)
+
+
+def test_figure_does_not_move_with_the_grid():
+    coarse = flicker_coefficient(*density(exponent=1.16), WHITE)
+    fine = flicker_coefficient(*density(start=7.0, exponent=1.16), WHITE)
+    assert fine == pytest.approx(coarse, rel=1e-4)
+
+
 def test_sweep_that_stops_short():
     freq, values = density(stop=100e3)
-    with pytest.raises(SpectrumError, match="fewer than"):
+    with pytest.raises(SpectrumError, match="not the whole band"):
         white_floor(freq, values)
+
+
+def test_sweep_that_starts_late():
+    freq, values = density(start=100.0)
+    assert white_floor(freq, values) == pytest.approx(WHITE, rel=0.01)
+    with pytest.raises(SpectrumError, match="covers 100 to 1e.07 Hz, not the whole band from 30"):
+        flicker_coefficient(freq, values, WHITE)
+
+
+def test_sparse_sweep():
+    freq = np.array([10.0, 20.0, 100.0, 5e3, 1e6, 1e7])
+    with pytest.raises(SpectrumError, match="fewer than 3 points from 30 to 2e.03"):
+        flicker_coefficient(freq, np.sqrt(WHITE ** 2 + FLICKER / freq), WHITE)
 
 
 def test_floor_that_is_not_flat():
