@@ -3,7 +3,7 @@
 import numpy as np
 
 WHITE_BAND = (0.5e6, 5e6)
-# 1/f from 30 Hz rather than a fitted exponent, so that the model and its readers keep their parameters
+# 1/f from 30 Hz, not a fitted exponent, so the model's parameters and their readers stay unchanged
 FLICKER_BAND = (30.0, 2e3)
 FLATNESS = 1.05
 MIN_POINTS = 3
@@ -31,8 +31,8 @@ def _band(freq, density, band):
     freq, density = _spectrum(freq, density)
     low, high = band
     if freq[0] > low or freq[-1] < high:
-        raise SpectrumError(f"the sweep covers {freq[0]:.3g} to {freq[-1]:.3g} Hz, not the whole band "
-                            f"from {low:.3g} to {high:.3g} Hz")
+        raise SpectrumError(f"the sweep covers {freq[0]:.3g} to {freq[-1]:.3g} Hz, "
+                            f"not the whole band from {low:.3g} to {high:.3g} Hz")
     inside = (freq >= low) & (freq <= high)
     if np.count_nonzero(inside) < MIN_POINTS:
         raise SpectrumError(f"fewer than {MIN_POINTS} points from {low:.3g} to {high:.3g} Hz "

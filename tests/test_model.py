@@ -88,8 +88,8 @@ def convention_sine(phase):
 
 # with k1 = k2 = 0.5 and E taken against 4 y2, the model's two delaying integrators give exactly
 # V = z^-2 U + (1 - z^-1)^2 E. the sign does not see that gain of 4, so both loops take the same
-# decisions unless rounding in the last place moves a quantizer input across zero, and their
-# bitstreams must agree bit for bit
+# decisions unless rounding in the last place moves a quantizer input across zero. on these
+# records the bitstreams agree bit for bit, and so the SQNR agrees to rounding
 @pytest.mark.parametrize("phase", [0.0, math.pi / 2])
 def test_error_feedback_loop_takes_the_same_bits(phase):
     u = convention_sine(phase)
@@ -169,22 +169,24 @@ def test_density_of_white_sequences():
     ktc_only = dataclasses.replace(IDEAL, ktc_v2=1.1e-8)
     ota_only = dataclasses.replace(IDEAL, white_nv=20.0, noise_bandwidth_hz=8e6)
     # 1.1e-8 V^2 and (20 nV)^2 8 MHz spread over 500 kHz
-    assert loop.noise_density(ktc_only, 1e3) == pytest.approx(148.324e-9, rel=1e-5)
-    assert loop.noise_density(ota_only, 1e3) == pytest.approx(80e-9, rel=1e-12)
+    assert loop.noise_density(ktc_only, 1e3) == pytest.approx(148.324e-9, rel=1e-5, abs=0)
+    assert loop.noise_density(ota_only, 1e3) == pytest.approx(80e-9, rel=1e-12, abs=0)
     assert loop.noise_density(ota_only, 37.0) == loop.noise_density(ota_only, 4.1e5)
 
     count = 65536
     for params in (ktc_only, ota_only):
         sequence = loop.input_noise(params, count, np.random.default_rng(3)) * FS_V
         periodogram = 2 * np.abs(np.fft.rfft(sequence)[1:count // 2]) ** 2 / (count * CLOCK_HZ)
-        assert np.mean(periodogram) / loop.noise_density(params, 1e3) ** 2 == pytest.approx(1.0, abs=0.02)
+        ratio = np.mean(periodogram) / loop.noise_density(params, 1e3) ** 2
+        assert ratio == pytest.approx(1.0, abs=0.02)
 
 
 def test_density_with_flicker():
     params = dataclasses.replace(IDEAL, white_nv=20.0, noise_bandwidth_hz=8e6, flicker_k=1e-11)
-    assert loop.noise_density(params, 1e3) == pytest.approx(math.sqrt(6.4e-15 + 1e-14), rel=1e-12)
+    expected = math.sqrt(6.4e-15 + 1e-14)
+    assert loop.noise_density(params, 1e3) == pytest.approx(expected, rel=1e-12, abs=0)
     flicker_only = dataclasses.replace(IDEAL, flicker_k=1e-11)
-    assert loop.noise_density(flicker_only, 250.0) == pytest.approx(200e-9, rel=1e-12)
+    assert loop.noise_density(flicker_only, 250.0) == pytest.approx(200e-9, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("freq", [0.0, -1e3, math.nan, math.inf, 5.1e5, True, "1e3", None])
@@ -198,8 +200,9 @@ def test_band_noise_of_the_white_parts():
     powers = loop.band_noise(params)
     step = CLOCK_HZ / loop.FFT_POINTS
     bins = len(counted_noise_bins())
-    assert powers["ktc"] == pytest.approx(1.1e-8 / 5e5 * step * bins / FS_V ** 2, rel=1e-12)
-    assert powers["white"] == pytest.approx(3.2e-9 / 5e5 * step * bins / FS_V ** 2, rel=1e-12)
+    for part, variance in (("ktc", 1.1e-8), ("white", 3.2e-9)):
+        expected = variance / 5e5 * step * bins / FS_V ** 2
+        assert powers[part] == pytest.approx(expected, rel=1e-12, abs=0)
     assert powers["flicker"] == 0.0
 
 
@@ -246,7 +249,7 @@ def test_band_noise_of_the_flicker_sequence():
         single = np.zeros(magnitudes.size, dtype=complex)
         single[index] = magnitudes[index]
         expected += windowed_band_power(np.fft.irfft(single, n=sequence.size))
-    assert loop.band_noise(params)["flicker"] == pytest.approx(expected, rel=1e-9)
+    assert loop.band_noise(params)["flicker"] == pytest.approx(expected, rel=1e-9, abs=0)
 
     # the window's leakage from bin 1 adds about 2% to the plain sum of flicker_k / f
     step = CLOCK_HZ / loop.FFT_POINTS

@@ -25,26 +25,27 @@ def density(start=10.0, stop=10e6, white=WHITE, flicker=FLICKER, exponent=1.0):
 def test_known_spectrum():
     freq, values = density()
     white = white_floor(freq, values)
-    assert white == pytest.approx(WHITE, rel=0.01)
-    assert flicker_coefficient(freq, values, white) == pytest.approx(FLICKER, rel=0.02)
+    assert white == pytest.approx(WHITE, rel=0.01, abs=0)
+    assert flicker_coefficient(freq, values, white) == pytest.approx(FLICKER, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("exponent", [1.16, 0.9])
 def test_power_of_a_steeper_or_flatter_spectrum(exponent):
-    # flicker_k / f must carry the band's excess power, which for flicker (f / 1 kHz)^(1 - a) / f^a
-    # from f1 to f2 is flicker 1 kHz^(a - 1) (f1^(1 - a) - f2^(1 - a)) / (a - 1)
+    # flicker_k / f must carry the band's excess power. for an excess of
+    # FLICKER (f / 1 kHz)^(1 - a) / f that power from f1 to f2 is
+    # FLICKER 1 kHz^(a - 1) (f1^(1 - a) - f2^(1 - a)) / (a - 1)
     freq, values = density(exponent=exponent)
     low, high = 30.0, 2e3
     power = FLICKER * 1e3 ** (exponent - 1) * (low ** (1 - exponent) - high ** (1 - exponent)) \
         / (exponent - 1)
     assert flicker_coefficient(freq, values, WHITE) == pytest.approx(power / np.log(high / low),
-                                                                      rel=1e-4)
+                                                                      rel=1e-4, abs=0)
 
 
 def test_figure_does_not_move_with_the_grid():
     coarse = flicker_coefficient(*density(exponent=1.16), WHITE)
     fine = flicker_coefficient(*density(start=7.0, exponent=1.16), WHITE)
-    assert fine == pytest.approx(coarse, rel=1e-4)
+    assert fine == pytest.approx(coarse, rel=1e-4, abs=0)
 
 
 def test_sweep_that_stops_short():
@@ -55,7 +56,7 @@ def test_sweep_that_stops_short():
 
 def test_sweep_that_starts_late():
     freq, values = density(start=100.0)
-    assert white_floor(freq, values) == pytest.approx(WHITE, rel=0.01)
+    assert white_floor(freq, values) == pytest.approx(WHITE, rel=0.01, abs=0)
     with pytest.raises(SpectrumError, match="covers 100 to 1e.07 Hz, not the whole band from 30"):
         flicker_coefficient(freq, values, WHITE)
 
