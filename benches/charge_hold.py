@@ -6,8 +6,16 @@ there.  The loop is first clocked at the corner at xin = 0; the voltage across
 each of those capacitors at the end of a phase is then held in the small-signal
 decks by a 1 GH inductor in series with a dc source, which closes every loop at
 dc and leaves it open from a few hertz up.
+
+A held deck may also stand between the phases.  Its bench clock is static, and
+the clock generator's delay node that ends the state (the trailing delay for
+phi1d alone, the non-overlap delay for the gap) is held the same way at its
+clocked value, so the next edge never comes.  The plates and CMFB refresh
+capacitors that no closed switch reaches in the state are held to ground at
+their clocked voltages as well.
 """
 
+import dataclasses
 import os
 import re
 import sys
@@ -28,7 +36,25 @@ INTEGRATORS = {
 }
 # end of each phase within the last whole clock period, phi1 first
 PHASE_END = {"phi1": (CLOCKS - 2) * 1e-6 + 0.49e-6, "phi2": (CLOCKS - 2) * 1e-6 + 0.99e-6}
-STATIC_CLOCK = {"phi1": "{vdd}", "phi2": "0"}
+SWITCH_CLOCKS = ("p1", "p1d", "p2", "p2d")
+REFRESH_NETS = ("refreshop", "refreshon", "refreshcp", "refreshcn")
+
+
+@dataclasses.dataclass(frozen=True)
+class State:
+    clock: str
+    closed: tuple
+    delay: str = ""
+    floating: tuple = ()
+
+
+# phi1d: p1 has fallen and the input switches still sample; gap: every switch open
+STATES = {
+    "phi1": State("{vdd}", ("p1", "p1d")),
+    "phi1d": State("0", ("p1d",), "delay1_slow", ("nearp", "nearn")),
+    "gap": State("0", (), "feedback1_slow", ("nearp", "nearn", "farp", "farn")),
+    "phi2": State("0", ("p2", "p2d")),
+}
 
 
 def environment():
@@ -206,16 +232,77 @@ def clocked_values(env):
     stimulus.run(folder, "clocked", text)
     time, columns = measure.read_wrdata(folder / "clocked.txt", names)
     columns = dict(zip(names, columns))
-    values = {}
-    for phase, moment in PHASE_END.items():
-        values[phase] = {name: float(np.interp(moment, time, columns[name]))
-                         for name in names}
     nodes = held_nodes()
-    time, columns = measure.read_wrdata(folder / "nodes.txt", [f"v({node})" for node in nodes])
-    for phase, moment in PHASE_END.items():
-        values[phase]["nodes"] = {node: float(np.interp(moment, time, column))
-                                  for node, column in zip(nodes, columns)}
+    node_time, node_columns = measure.read_wrdata(folder / "nodes.txt",
+                                                  [f"v({node})" for node in nodes])
+    moments = state_moments(node_time, dict(zip(nodes, node_columns)), env["vdd"])
+    values = {}
+    for state, moment in moments.items():
+        values[state] = {name: float(np.interp(moment, time, columns[name])) for name in names}
+        values[state]["nodes"] = {node: float(np.interp(moment, node_time, column))
+                                  for node, column in zip(nodes, node_columns)}
     return values
+
+
+def state_moments(time, nodes, vdd):
+    """The moment of the last whole clock period that each held state is taken from.
+
+    The phases are taken at their ends, the states between them in the middle
+    of their stretch between the end of phi1 and the end of phi2.
+    """
+    levels = {clock: nodes[f"xdut.{clock}"] for clock in SWITCH_CLOCKS}
+    moments = {}
+    for state, settings in STATES.items():
+        if state in PHASE_END:
+            moments[state] = PHASE_END[state]
+            continue
+        try:
+            moments[state] = measure.state_middle(time, levels, settings.closed, vdd,
+                                                  PHASE_END["phi1"], PHASE_END["phi2"])
+        except measure.MeasureError as error:
+            raise SystemExit(f"the clocked run has no {state} state: {error}") from None
+    return moments
+
+
+def top_instance(cell):
+    """The flattened name of the one instance of cell in the modulator."""
+    found = [instance for instance, child in instances("vesdm2") if child == cell]
+    if len(found) != 1:
+        raise SystemExit(f"vesdm2 has {len(found)} instances of {cell}")
+    return f"xdut.{found[0]}"
+
+
+def clock_node(net):
+    return f"{top_instance('clock_generator')}.{net}"
+
+
+def floating_nodes(state):
+    """Nodes that only open switches and capacitors touch in a state: the state's
+    floating plates, and the CMFB refresh capacitors while p1 and p2 are both low."""
+    nodes = []
+    for integrator, (instance, *_) in INTEGRATORS.items():
+        nodes += [f"xdut.{instance}.{net}" for net in STATES[state].floating]
+        if not {"p1", "p2"} & set(STATES[state].closed):
+            _, ota = ota_nets(integrator)
+            nodes += [f"xdut.{instance}.{ota}.{net}" for net in REFRESH_NETS]
+    return nodes
+
+
+def state_holds(state, nodes):
+    """Inductors and sources that keep the clock generator in a state between the
+    phases and hold each floating node at its clocked voltage.
+
+    Left to their leakage, the floating nodes took over 700 newton iterations at
+    ss_hot, and the fallback to gmin stepping left the comparator's latch balanced.
+    """
+    held = floating_nodes(state)
+    if STATES[state].delay:
+        held.append(clock_node(STATES[state].delay))
+    lines = []
+    for index, node in enumerate(held):
+        lines.append(f"lstate{index} {node} state{index} 1e9")
+        lines.append(f"vstate{index} state{index} 0 dc {nodes[node]:.6f}")
+    return "".join(line + "\n" for line in lines)
 
 
 def fixture_lines(values, probed=None):
@@ -263,14 +350,15 @@ def probe_sources(integrator):
     )
 
 
-def held_deck(integrator, phase, values, analysis):
+def held_deck(integrator, state, values, analysis):
     """A deck of the whole modulator with static clocks, one integrator probed."""
     return (bench_sources().replace("vesdm2\n", "vesdm2_probe\n")
             + probe_level(integrator) + probe_top(integrator)
             + "vsupply supply 0 {vdd}\n"
-            + f"vclk clksrc 0 dc {STATIC_CLOCK[phase]}\n"
-            + fixture_lines(values[phase], integrator)
-            + nodeset_lines(values[phase]["nodes"], integrator)
+            + f"vclk clksrc 0 dc {STATES[state].clock}\n"
+            + fixture_lines(values[state], integrator)
+            + state_holds(state, values[state]["nodes"])
+            + nodeset_lines(values[state]["nodes"], integrator)
             + probe_sources(integrator)
             + analysis)
 
@@ -288,6 +376,7 @@ def op_error_mv(log, values, integrator):
 
 LOGIC_NETS = {"bit": "bit", "bitb": "xdut.bitb", "dp": "xdut.dp", "dpb": "xdut.dpb",
               "dn": "xdut.dn", "dnb": "xdut.dnb"}
+LOGIC_NETS.update({name: f"xdut.{name}" for clock in SWITCH_CLOCKS for name in (clock, f"{clock}b")})
 RAIL_LIMIT_MV = 50.0
 
 
@@ -299,11 +388,12 @@ def op_print(integrator):
     return "\n".join(lines) + "\n"
 
 
-def logic_rail_mv(log, phase, vdd):
+def logic_rail_mv(log, state, vdd):
     """Largest distance of a logic net from its rail in a held deck, in mV.
 
-    A latch left at its balanced point, or a far plate with both or neither
-    DAC switch closed in phi2 (or either closed in phi1), fails the run.
+    A latch left at its balanced point, a switch clock other than the state's,
+    or a far plate with both or neither DAC switch closed while p2d is high (or
+    either closed while it is low) fails the run.
     """
     levels = {}
     for name in LOGIC_NETS:
@@ -314,13 +404,18 @@ def logic_rail_mv(log, phase, vdd):
     worst = max(min(abs(level), abs(level - vdd)) for level in levels.values()) * 1e3
     if worst > RAIL_LIMIT_MV:
         detail = ", ".join(f"{name} {level:.3f} V" for name, level in levels.items())
-        raise SystemExit(f"a logic net of the held {phase} deck is {worst:.0f} mV from a rail ({detail})")
+        raise SystemExit(f"a logic net of the held {state} deck is {worst:.0f} mV from a rail ({detail})")
     high = {name: level > vdd / 2 for name, level in levels.items()}
     if high["bit"] == high["bitb"]:
-        raise SystemExit(f"bit and bitb are equal in the held {phase} deck")
-    closed = [high["dp"] and not high["dpb"], high["dn"] and not high["dnb"]]
+        raise SystemExit(f"bit and bitb are equal in the held {state} deck")
+    closed = STATES[state].closed
+    for clock in SWITCH_CLOCKS:
+        if high[clock] == high[f"{clock}b"] or high[clock] != (clock in closed):
+            raise SystemExit(f"{clock} is {'high' if high[clock] else 'low'} and {clock}b "
+                             f"{'high' if high[clock + 'b'] else 'low'} in the held {state} deck")
     if any(high[name] == high[f"{name}b"] for name in ("dp", "dn")):
-        raise SystemExit(f"a DAC switch of the held {phase} deck is half closed")
-    if sum(closed) != (1 if phase == "phi2" else 0):
-        raise SystemExit(f"{sum(closed)} DAC switches of each far plate are closed in the held {phase} deck")
+        raise SystemExit(f"a DAC switch of the held {state} deck is half closed")
+    dac = [high["dp"] and not high["dpb"], high["dn"] and not high["dnb"]]
+    if sum(dac) != (1 if "p2d" in closed else 0):
+        raise SystemExit(f"{sum(dac)} DAC switches of each far plate are closed in the held {state} deck")
     return worst

@@ -1,10 +1,19 @@
 """Gain and phase margins of the OTA in every feedback network of the loop.
 
-Four networks (each integrator in its hold phase phi1 and its integrating
-phase phi2) are held at their clocked operating points.  The differential loop
-is broken at the OTA inputs and the common-mode loop between cmc and cmg.
-Neither break point has a load much lighter than its source, so each loop gain
-is taken from a voltage and a current injection (Middlebrook).
+Each network is a state of the clock, held at its clocked operating point.
+The first integrator is checked in phi1, in phi1d alone (Cs2 still on y1
+behind its floating near plate), in the gap where every switch is open, and in
+phi2.  The second integrator is checked in phi1, the gap and phi2.  The other
+moments of a clock add no network.  While p2d alone is high each OTA sees the
+gap's network, because only a far plate behind an open sum switch has moved,
+and the gap after phi2d has the switches and logic of the gap after phi1d.
+For the second OTA phi1d is the gap as well, since its comparator is reset in
+both.
+
+The differential loop is broken at the OTA inputs and the common-mode loop
+between cmc and cmg.  Neither break point has a load much lighter than its
+source, so each loop gain is taken from a voltage and a current injection
+(Middlebrook).
 """
 
 import sys
@@ -63,48 +72,68 @@ def loop_gain(folder, network, kind):
     return freq, loop, gain
 
 
-def networks(env, values, margins=True):
-    """Gain and both margins of the four networks at the clocked operating points.
+NETWORKS = {"first": ("phi1", "phi1d", "gap", "phi2"), "second": ("phi1", "gap", "phi2")}
+PHASES = ("phi1", "phi2")
 
-    The model takes the gains alone, so it can leave the margins out.
-    """
+
+def held_network(env, values, integrator, state, margins=True):
+    """{figure: value} of one network at its clocked operating point."""
     folder = env["SIGNOFF_DIR"]
+    network = f"{integrator}_{state}"
+    text = hold.held_deck(integrator, state, values, analysis(integrator).replace("{phase}", state))
+    log = stimulus.run(folder, network, text)
+    figures = {"op_error_mv": hold.op_error_mv(log, values[state], integrator),
+               "logic_rail_mv": hold.logic_rail_mv(log, state, env["vdd"])}
+    if figures["op_error_mv"] > hold.OP_LIMIT_MV:
+        print(f"op_error_mv = {figures['op_error_mv']:.3f}")
+        raise SystemExit(f"the held operating point of {network} is "
+                         f"{figures['op_error_mv']:.2f} mV from the clocked one")
+    freq, loop, gain = loop_gain(folder, network, "differential")
+    figures["gain_db"] = measure.dc_gain_db(freq, gain, at=100.0)
+    if margins:
+        figures["pm_diff_deg"], crossover = measure.phase_margin(freq, loop)
+        figures["crossover_mhz"] = crossover / 1e6
+        freq, loop, _ = loop_gain(folder, network, "common")
+        figures["pm_cm_deg"], _ = measure.phase_margin(freq[freq >= CM_FROM], loop[freq >= CM_FROM])
+    return figures
+
+
+def networks(env, values, margins=True):
+    """Gain and both margins of every network at the clocked operating points.
+
+    The model takes the gains alone, and without margins only the phases are
+    run: a network between them differs from its phase in capacitance alone,
+    which leaves the gain at 100 Hz where it is.
+    """
     gains, differential, common, op_errors, rails = {}, {}, {}, {}, {}
-    for integrator in hold.INTEGRATORS:
-        for phase in ("phi1", "phi2"):
-            network = f"{integrator}_{phase}"
-            text = hold.held_deck(integrator, phase, values,
-                                  analysis(integrator).replace("{phase}", phase))
-            log = stimulus.run(folder, network, text)
-            op_errors[network] = hold.op_error_mv(log, values[phase], integrator)
-            rails[network] = hold.logic_rail_mv(log, phase, env["vdd"])
-            if op_errors[network] > hold.OP_LIMIT_MV:
-                print(f"op_error_mv = {op_errors[network]:.3f}")
-                raise SystemExit(f"the held operating point of {network} is "
-                                 f"{op_errors[network]:.2f} mV from the clocked one")
-            freq, loop, gain = loop_gain(folder, network, "differential")
-            gains[network] = measure.dc_gain_db(freq, gain, at=100.0)
-            if not margins:
-                continue
-            differential[network], _ = measure.phase_margin(freq, loop)
-            freq, loop, _ = loop_gain(folder, network, "common")
-            common[network], _ = measure.phase_margin(freq[freq >= CM_FROM], loop[freq >= CM_FROM])
+    for integrator, states in NETWORKS.items():
+        for state in states if margins else PHASES:
+            network = f"{integrator}_{state}"
+            figures = held_network(env, values, integrator, state, margins)
+            gains[network] = figures["gain_db"]
+            op_errors[network] = figures["op_error_mv"]
+            rails[network] = figures["logic_rail_mv"]
+            if margins:
+                differential[network] = figures["pm_diff_deg"]
+                common[network] = figures["pm_cm_deg"]
     return gains, differential, common, op_errors, rails
 
 
 def main():
     env = hold.environment()
-    gains, differential, common, op_errors, rails = networks(env, hold.clocked_values(env))
-    for network in gains:
-        print(f"gain_{network}_db = {gains[network]:.3f}")
-        print(f"pm_diff_{network}_deg = {differential[network]:.2f}")
-        print(f"pm_cm_{network}_deg = {common[network]:.2f}")
-        print(f"op_error_{network}_mv = {op_errors[network]:.3f}")
-        print(f"logic_rail_{network}_mv = {rails[network]:.3f}")
-    print(f"gain_db = {measure.worst(gains, 'min')[1]:.3f}")
-    print(f"pm_diff_deg = {measure.worst(differential, 'min')[1]:.2f}")
-    print(f"pm_cm_deg = {measure.worst(common, 'min')[1]:.2f}")
-    print(f"op_error_mv = {measure.worst(op_errors, 'max')[1]:.3f}")
+    values = hold.clocked_values(env)
+    found = {f"{integrator}_{state}": held_network(env, values, integrator, state)
+             for integrator, states in NETWORKS.items() for state in states}
+    for network, figures in found.items():
+        for name in ("gain_db", "pm_diff_deg", "crossover_mhz", "pm_cm_deg", "op_error_mv",
+                     "logic_rail_mv"):
+            quantity, unit = name.rsplit("_", 1)
+            digits = 3 if unit in ("db", "mv") else 2
+            print(f"{quantity}_{network}_{unit} = {figures[name]:.{digits}f}")
+    for name, kind, digits in (("gain_db", "min", 3), ("pm_diff_deg", "min", 2),
+                               ("pm_cm_deg", "min", 2), ("op_error_mv", "max", 3)):
+        worst = measure.worst({network: figures[name] for network, figures in found.items()}, kind)
+        print(f"{name} = {worst[1]:.{digits}f}")
     return 0
 
 

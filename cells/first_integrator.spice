@@ -40,6 +40,23 @@ xcin6 sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin7 sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin8 sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
+* wire loads
+* from a 4 by 6 array of the 24 units at 18.3 um pitch. a met3 bottom plate adds 5.9 fF a unit
+* over field (12.4 aF/um2, 41 aF/um fringe), which the kit's mim model leaves out. straps are
+* 1 um of met3 at 0.094 fF/um or 1.2 um of met4 at 0.083 fF/um
+* summing nodes: 185 um of met4 past eight ci1 top plates and on to the ota
+csump sump vss 15f
+csumn sumn vss 15f
+* near plates: 100 um of met4 past four cs1 top plates and on to the switches
+cnearp nearp vss 8f
+cnearn nearn vss 8f
+* far plates: four cs1 bottom plates and 110 um of met3 to the input and dac switches
+cfarp farp vss 34f
+cfarn farn vss 34f
+* outputs: eight ci1 bottom plates and 200 um of met3 to the ota and the second integrator
+coutp outp vss 66f
+coutn outn vss 66f
+
 * the p half sums into the inverting side of outp
 xota sumn sump outp outn vcm ib cm cm p1 p1b p2 p2b vdd vss ota
 .ends first_integrator

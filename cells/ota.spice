@@ -13,10 +13,10 @@ xmtailcas tail vcasp tailsrc vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=20 as=
 * split input pairs, 5 uA each (gm/id 14.4 at l 2, tt)
 * the bulk sits on the tail to keep vsb at zero. 96 um2 a gate holds their 1/f noise to
 * 35 nV/rtHz each at 1 kHz, and their 0.55 pF a side lowers the hold-phase feedback factor
-xm1a folda inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 as=13.92 ad=13.92 ps=98.32 pd=98.32
-xm1b mirrora inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 as=13.92 ad=13.92 ps=98.32 pd=98.32
-xm2a foldb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 as=13.92 ad=13.92 ps=98.32 pd=98.32
-xm2b mirrorb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 as=13.92 ad=13.92 ps=98.32 pd=98.32
+xm1a folda inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
+xm1b mirrora inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
+xm2a foldb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
+xm2b mirrorb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 as=13.92 ad=13.92 ps=100.64 pd=100.64
 
 * recycling mirrors, 1:3 into the opposite folding node, 6 um fingers (gm/id 23 at l 0.75, tt)
 * the mirrors set most of the 1/f noise. in this kit's flicker model a wide, short device in

@@ -81,6 +81,36 @@ def crossings(time, wave, level, falling):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def state_middle(time, levels, high, vdd, start, stop, step=10e-12):
+    """Middle of the longest stretch within [start, stop] where the nets named in high
+    lie above vdd/2 and every other net of levels below it."""
+    time = np.asarray(time, dtype=float)
+    waves = {name: np.asarray(wave, dtype=float) for name, wave in levels.items()}
+    _finite(time, *waves.values())
+    if not waves or any(wave.shape != time.shape for wave in waves.values()) or time.size < 2:
+        raise MeasureError("time and every level must be equal vectors of two or more points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not decrease")
+    if set(high) - set(waves):
+        raise MeasureError(f"no level for {', '.join(sorted(set(high) - set(waves)))}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record "
+                           f"({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    grid = np.arange(start, stop, step)
+    inside = np.ones(grid.size, dtype=bool)
+    for name, wave in waves.items():
+        above = np.interp(grid, time, wave) > vdd / 2
+        inside &= above if name in high else ~above
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], inside.astype(int), [0]])))
+    if edges.size == 0:
+        raise MeasureError(f"no stretch with {', '.join(sorted(high)) or 'none'} high "
+                           f"between {start:.4g} and {stop:.4g} s")
+    first, last = edges[0::2], edges[1::2] - 1
+    longest = int(np.argmax(last - first))
+    return float((grid[first[longest]] + grid[last[longest]]) / 2)
+
+
 def window_weights():
     rising = np.arange(1, WINDOW_HALF + 1, dtype=float)
     return np.concatenate([rising, rising[::-1]])

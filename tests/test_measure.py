@@ -348,6 +348,63 @@ def test_settling_error_pct():
         measure.settling_error_pct(0.3, 0.31, 0.3)
 
 
+# held states
+
+CLOCKS_NS = {"p1": [(0, 500)], "p1d": [(0, 506)], "p2": [(516, 996)], "p2d": [(516, 1002)]}
+
+
+def clock_levels(pulses_ns, vdd=1.8):
+    """Clocks with 1 ns edges, high over each (rise, fall) pair in ns."""
+    time = np.linspace(-100e-9, 1100e-9, 12001)
+    levels = {}
+    for name, pulses in pulses_ns.items():
+        wave = np.zeros_like(time)
+        for rise, fall in pulses:
+            edges = np.array([rise - 1, rise, fall, fall + 1]) * 1e-9
+            wave = np.maximum(wave, np.interp(time, edges, [0, vdd, vdd, 0]))
+        levels[name] = wave
+    return time, levels
+
+
+@pytest.mark.parametrize("high, expected_ns", [((), 511.0), (("p1d",), 503.5),
+                                               (("p2", "p2d"), 756.0)])
+def test_state_middle(high, expected_ns):
+    time, levels = clock_levels(CLOCKS_NS)
+    middle = measure.state_middle(time, levels, high, 1.8, 490e-9, 1000e-9)
+    assert middle == pytest.approx(expected_ns * 1e-9, abs=0.02e-9)
+
+
+def test_state_middle_of_a_swapped_edge_fails():
+    time, levels = clock_levels({**CLOCKS_NS, "p1d": [(0, 497)]})
+    with pytest.raises(MeasureError, match="no stretch"):
+        measure.state_middle(time, levels, ("p1d",), 1.8, 490e-9, 1000e-9)
+
+
+@pytest.mark.parametrize("first, second", [(6, 12), (12, 6)])
+def test_state_middle_takes_the_longest_stretch(first, second):
+    # open gaps after the p1 and the p2 pulses, the longer one in either place
+    pulses = {"p1": [(0, 500), (1000 + second, 1100)], "p2": [(500 + first, 1000)]}
+    pulses.update({"p1d": pulses["p1"], "p2d": pulses["p2"]})
+    time, levels = clock_levels(pulses)
+    middle = measure.state_middle(time, levels, (), 1.8, 400e-9, 1090e-9)
+    expected = 500 + first / 2 if first > second else 1000 + second / 2
+    assert middle == pytest.approx(expected * 1e-9, abs=0.02e-9)
+
+
+def test_state_middle_rejects():
+    time, levels = clock_levels(CLOCKS_NS)
+    with pytest.raises(MeasureError, match="no level"):
+        measure.state_middle(time, levels, ("p3",), 1.8, 490e-9, 1000e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.state_middle(time, levels, (), 1.8, 490e-9, 2e-6)
+    with pytest.raises(MeasureError, match="equal"):
+        measure.state_middle(time, {**levels, "p2": levels["p2"][:-1]}, (), 1.8, 490e-9, 1000e-9)
+    garbled = levels["p2"].copy()
+    garbled[5000] = np.nan
+    with pytest.raises(MeasureError, match="nan"):
+        measure.state_middle(time, {**levels, "p2": garbled}, (), 1.8, 490e-9, 1000e-9)
+
+
 # ota swing
 
 def test_swing_tanh():
