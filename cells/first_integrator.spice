@@ -40,6 +40,12 @@ xcin6 sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin7 sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcin8 sumn outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
+* 0.2 pF across the outputs for the differential phase margin in the non-overlap gaps, where
+* every switch is open and only ci1 and the cmfb load the ota. the two caps face opposite ways
+* to balance the bottom plates
+xcloadp outp outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcloadn outn outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * wire loads
 * from a 4 by 6 array of the 24 units at 18.3 um pitch. a met3 bottom plate adds 5.9 fF a unit
 * over field (12.4 aF/um2, 41 aF/um fringe), which the kit's mim model leaves out. straps are
@@ -53,9 +59,10 @@ cnearn nearn vss 8f
 * far plates: four cs1 bottom plates and 110 um of met3 to the input and dac switches
 cfarp farp vss 34f
 cfarn farn vss 34f
-* outputs: eight ci1 bottom plates and 200 um of met3 to the ota and the second integrator
-coutp outp vss 66f
-coutn outn vss 66f
+* outputs: eight ci1 bottom plates, one 7 um load plate, and 200 um of met3 to the ota and
+* the second integrator
+coutp outp vss 68f
+coutn outn vss 68f
 
 * the p half sums into the inverting side of outp
 xota sumn sump outp outn vcm ib cm cm p1 p1b p2 p2b vdd vss ota
