@@ -53,7 +53,7 @@ def analysis(integrator):
     text = ".control\nset wr_singlescale\nset wr_vecnames\nop\n" + hold.op_print(integrator)
     for name, injection in INJECTIONS.items():
         lets, vectors = results[name]
-        text += injection + SWEEP + lets + f"wrdata {integrator}_{{phase}}_{name}.txt {vectors}\n"
+        text += injection + SWEEP + lets + f"wrdata {integrator}_{{state}}_{name}.txt {vectors}\n"
     return text + ".endc\n"
 
 
@@ -80,7 +80,7 @@ def held_network(env, values, integrator, state, margins=True):
     """{figure: value} of one network at its clocked operating point."""
     folder = env["SIGNOFF_DIR"]
     network = f"{integrator}_{state}"
-    text = hold.held_deck(integrator, state, values, analysis(integrator).replace("{phase}", state))
+    text = hold.held_deck(integrator, state, values, analysis(integrator).replace("{state}", state))
     log = stimulus.run(folder, network, text)
     figures = {"op_error_mv": hold.op_error_mv(log, values[state], integrator),
                "logic_rail_mv": hold.logic_rail_mv(log, state, env["vdd"])}
