@@ -54,41 +54,53 @@ without samples.
 Loop settings against a tight run
 ---------------------------------
 
-The loop deck's settings (gear, reltol 1e-4, chgtol 1e-15, bypass, a 20 ns
-ceiling and breakpoints around each decision) were compared with a tight
-run (gear, reltol 1e-4, chgtol 1e-16, no bypass, a 2 ns ceiling) at
-xin = 0.5, 256 clocks, at the five corners and the four crossings. The
+The loop deck's settings were compared with a tight run (gear, reltol
+1e-4, chgtol 1e-16, no bypass, a 2 ns ceiling) at xin = 0.5, 256 clocks, at
+the five corners and the four crossings, all on the circuit of commit
+f18cb25 to 284a176 (the netlists that the tight runs simulated). The
 windowed mean of a run moves in steps of 1/6328 (0.0158% FS), one bit of the
-smallest window weight.
+smallest window weight. The earlier settings are chgtol 1e-15 and the
+present ones chgtol 1e-13, both with reltol 1e-4, bypass, a 20 ns ceiling and
+breakpoints around each decision (design notes, Loop run at chgtol 1e-13).
 
-================== ============ ============ ============= ===========
-Corner             Sign-off     Tight        Difference    Runs
-                   settings                  (% FS)
-================== ============ ============ ============= ===========
-tt                 0.500158     0.5          0.0158        B, T
-ss_cold            0.5          0.499842     0.0158        B, T2
-ss_hot             0.499684     0.499684     0             B, T2
-ff_cold            0.500158     0.500158     0             B, T
-ff_hot             0.499684     0.499684     0             B, T2
-ff_hot_low_supply  0.5          0.499526     0.0474        K, T2
-ff_cold_low_supply 0.500158     0.5          0.0158        K, T2
-ss_hot_low_rc      0.499842     0.499368     0.0474        K, T2
-ff_cold_high_rc    0.5          0.500158     0.0158        K, T2
-================== ============ ============ ============= ===========
+================== ============ ============ ============ ============= ============= ==============
+Corner             chgtol 1e-15 chgtol 1e-13 Tight        Difference,   Difference,   Runs
+                                                          1e-15 (% FS)  1e-13 (% FS)
+================== ============ ============ ============ ============= ============= ==============
+tt                 0.500158     0.500158     0.5          0.0158        0.0158        B, P, T
+ss_cold            0.5          0.5          0.499842     0.0158        0.0158        B, P, T2
+ss_hot             0.499684     0.499684     0.499684     0             0             B, P, T2
+ff_cold            0.500158     0.500474     0.500158     0             0.0316        B, P, T
+ff_hot             0.499684     0.499684     0.499684     0             0             B, P, T2
+ff_hot_low_supply  0.5          0.499684     0.499526     0.0474        0.0158        K, P, T2
+ff_cold_low_supply 0.500158     0.5          0.5          0.0158        0             K, P, T2
+ss_hot_low_rc      0.499842     0.5          0.499368     0.0474        0.0632        K, P, T2
+ff_cold_high_rc    0.5          0.5          0.500158     0.0158        0.0158        K, P, T2
+================== ============ ============ ============ ============= ============= ==============
 
-At seven of the nine the two agree within 0.02% FS. At ff_hot_low_supply
-and ss_hot_low_rc they differ by three steps, 0.047% FS, with no wrong
-decision in either run; both runs are more than forty times inside the
-row's 2% FS. The same deck without bypass (run N) read 0.499526 at
+Every decision of every run agreed with its comparator's input. With chgtol
+1e-13, seven of the nine agree with the tight run within 0.02% FS, as with
+chgtol 1e-15, but not the same seven: ff_cold differs by two steps and
+ss_hot_low_rc by four, and ff_hot_low_supply, which differed by three
+steps before, now by one. Every run is more than thirty times inside the
+row's 2% FS.
+
+The spread follows from the window. The triangular weights have a second
+difference that is zero except at the window's first, middle and last
+sample, and the loop's NTF is (1 - z^-1)^2, so summing by parts leaves the
+windowed mean equal to the input plus the quantization error at those three
+samples over the sum of the weights, which is up to a few steps. Two runs
+whose every decision is right but whose integrator states differ by less
+than a millivolt at one of those samples can therefore differ by a step or
+more. The same deck without bypass (run N) read 0.499526 at
 ff_hot_low_supply, the tight run's figure, but in run L it read 0.5 at
-ff_hot against the tight 0.499684, a difference of 0.032% FS. A tighter
-run still at ff_hot_low_supply (reltol 3e-5, chgtol 1e-16, a 1 ns ceiling,
-run TT) read 0.499526 as the tight run did. Runs whose
-every decision is right thus spread by a few steps of the window, because
-the windowed mean depends on the integrators' states at the window's edges
-and those states follow the solver's path; no setting tried holds the
-spread within one step at every corner. The difference stands in
-``signoff/pending`` as loop_settings_tight.
+ff_hot against the tight 0.499684, and a tighter run still at
+ff_hot_low_supply (reltol 3e-5, chgtol 1e-16, a 1 ns ceiling, run TT) read
+0.499526 as the tight run did. No setting tried holds the spread within one
+step at every corner and crossing, and the difference stands in
+``signoff/pending`` as loop_settings_tight. The tight runs were not repeated
+on the circuit with the first integrator's load capacitor and the
+integrators' wire loads, whose loop runs judge every decision in CI.
 
 Runs
 ----
@@ -112,6 +124,11 @@ TT
 T2
    the tight loop run at ss_cold, ss_hot, ff_hot and the four crossings, in
    plain ngspice, seven at once (1236 to 1480 CPU-s each).
+P
+   the loop deck with chgtol 1e-13 (the settings of commit d443bdf) on the
+   netlists of commit 284a176, in plain ngspice at the five corners and the
+   four crossings, xin = 0.5, three at a time beside other work (226 to
+   304 CPU-s each).
 
 Mismatch samples
 ----------------

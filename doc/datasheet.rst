@@ -599,7 +599,7 @@ integrator joins them.
      - input pair on inp, into folda and mirrora
      - pfet_01v8_lvt
      - 48/2
-     - 4
+     - 8
      - 5 uA each at gm/ID 14.4 (tt), bulk on the tail for VSB = 0. 96 um2 of
        gate holds each device's 1/f noise to 35 nV/rtHz at 1 kHz, and the
        0.55 pF a side lowers the hold-phase feedback factor.
@@ -607,7 +607,7 @@ integrator joins them.
      - input pair on inn, into foldb and mirrorb
      - pfet_01v8_lvt
      - 48/2
-     - 4
+     - 8
      - as xm1a and xm1b
    * - xm3a, xm3b
      - recycling mirror diodes
@@ -733,6 +733,12 @@ ccontrol (one 15.66 um unit, 0.5 pF) joins cmc to vdd. The small sense
 capacitors and ccontrol divide the common-mode return against the cmg gate
 load, for the CM phase margin of the hold phase at ss_hot.
 
+The margins are checked in every network that either OTA passes through in
+a clock. For the first OTA these are phi1, phi1d alone, the non-overlap gap
+with every switch open, and phi2. For the second OTA they are phi1, the gap
+and phi2. The other moments of a clock present the same networks. On the
+extraction the first OTA's gap is the worst network at every corner.
+
 .. image:: ota_loop_gain.png
 
 Differential loop gain of the OTA in the network and at the corner with the
@@ -740,9 +746,10 @@ lowest differential phase margin.
 
 The OTA is the only drawn cell. It measures 75.5 by 146.5 um and passed DRC,
 LVS (53 devices, 14 ports) and extraction in run G5. The input pairs form a
-two-dimensional common centroid with a row of dummies around it, the 1:3
-mirrors are interdigitated with end dummies, and the cascodes, output sources
-and cmref replica are interdigitated units of one finger width. n devices sit
+two-dimensional common centroid with a row of dummies around it, and the 1:3
+mirrors are interdigitated with end dummies. The output sources interleave
+their cmg and cmref units within each side, and the p cascodes are one island
+of ten fingers a side, mirrored about the cell's axis. n devices sit
 in a p-tap ring and p devices in an n-tap ring, and the input pairs have an
 n-well of their own on net tail. The sign-off configurations simulate the
 extraction with its parallel fingers merged (57 devices).
@@ -1089,8 +1096,24 @@ bottom plates the driven side.
 Besides the units, two 7 by 7 um MIM capacitors across the second
 integrator's outputs (0.2 pF, facing opposite ways to balance the bottom
 plates) set the differential phase margin of its hold phase, where only Ci2
-and the comparator load the OTA. The clock generator holds four 8 by 8 um MIM
-capacitors in its delays.
+and the comparator load the OTA. Two more across the first integrator's
+outputs (0.2 pF) set the differential phase margin of its non-overlap gaps,
+where every switch is open and only Ci1 and the CMFB load the OTA. The clock
+generator holds four 8 by 8 um MIM capacitors in its delays.
+
+Each integrator also carries estimated wire loads to vss on its summing
+nodes, near and far plates and outputs, for arrays of the 0.5 pF units at
+18.3 um pitch with straps on met3 and met4 and the met3 bottom plates that
+the MIM model leaves out:
+
+======================= ================ =================
+Net                     First integrator Second integrator
+======================= ================ =================
+summing nodes           15 fF            5 fF
+near plates             8 fF             3 fF
+far plates              34 fF            11 fF
+outputs                 68 fF            23 fF
+======================= ================ =================
 
 Matching
 --------

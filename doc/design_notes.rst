@@ -234,11 +234,66 @@ Cost of the loop run
    tried brings a loop run near 150 CPU-s with every decision right, which
    leaves the CPU budget unmet (signoff/pending).
 
+Loop run at chgtol 1e-13
+   A histogram of the tt run's own time points (reltol 1e-4, chgtol 1e-15,
+   bypass, 40 clocks) put 1041 points in a clock, 38% of the steps under
+   10 ps, and 3.4 Newton iterations a point at 0.49 ms an iteration. The
+   points sat in eight bursts: 104 at the clock's rise, 111 at p2d's fall,
+   244 in the decision window, 130 at the clock's fall, 93 at p1d's fall,
+   116 at p2's rise and 35 and 40 at the delay lines' inner edges 4 ns after
+   p1 and p2 rise, with 189 over the rest of the period. Every burst but the
+   window's is a logic edge stepped at a few picoseconds, because chgtol
+   1e-15 C bounds the truncation error of femtofarad nodes far below what
+   their timing needs. With chgtol 1e-13 the edges take 7 to 28 points each
+   and the rest of the period 80, while the window keeps 129 points, which
+   its 100 ps breakpoints and reltol 1e-4 set. Each attempt below is a
+   plain ngspice run of the loop deck at xin = 0.5 on the circuit of commit
+   284a176, three to six runs at once beside other work.
+
+   ======================================== ======== ======= ======= ============================
+   Settings (gear, KLU, bypass, 20 ns       Points a CPU-s   Wrong   Result
+   ceiling, breakpoints unless named)       clock    per 40
+                                                     clocks
+   ======================================== ======== ======= ======= ============================
+   reltol 1e-4, chgtol 1e-15 (sign-off      1041     102     0       reference
+   settings until now), tt
+   reltol 1e-4, chgtol 1e-14, tt            615      67      0       not kept: about 430 CPU-s a
+                                                                     run
+   reltol 1e-4, chgtol 1e-13, tt            347      44      0       kept
+   reltol 1e-4, chgtol 1e-12, tt            234      29      1       rejected: -7.6 mV decided
+                                                                     the wrong way
+   reltol 1e-4, chgtol 3e-13, tt            244      38      5       rejected: up to 88 mV
+   reltol 3e-4, chgtol 1e-13, 256 clocks    241      185 for 49      rejected: up to 99 mV
+   at tt                                             256
+   reltol 1e-4, chgtol 1e-13, window from   312 to   226 to  1       rejected: at ss_hot clock 6
+   0.3 ns before the decision, 256 clocks   331      281 for         decided +39 mV the wrong way
+   at five corners                                   256
+   reltol 1e-4, chgtol 1e-13, 50 ns         300      51      0       not kept: 6% fewer points
+   ceiling, narrow window, tt
+   ======================================== ======== ======= ======= ============================
+
+   The narrow window failed because p1 rises up to 0.45 ns sooner in the
+   first clocks than at the moment that the deck's first run measures, and
+   at ss_hot the common-mode fall of the latch nodes began before the first
+   breakpoint. The window keeps its start 1 ns before the decision. With
+   chgtol 1e-13 the latch nodes still regenerate inside breakpoint intervals
+   whose steps grow from 10 to 40 ps, and the solver's tolerances then hold
+   those steps near the regeneration time constant of about 15 ps. Gear
+   damps a regenerating mode once a step exceeds about four time constants,
+   which is why looser tolerances in the window took decisions of up to
+   100 mV the wrong way.
+
+   The kept settings ran 256 clocks at the five corners and the four
+   crossings (run P) in 226 to 304 CPU-s with every decision right, against
+   604 to 681 CPU-s before (run B). No SR latch flip was seen in those nine
+   runs. The windowed means against the tight runs of doc/crossings.rst are
+   in Loop settings against a tight run there.
+
 OTA noise and margin
 --------------------
 
-The OTA's input-referred noise in the signal band is 1/f noise, and most of it
-comes from the recycling mirrors. Each mirror's noise current reaches the
+At 1 kHz the OTA's input-referred noise is 1/f noise, and most of it comes
+from the recycling mirrors. Each mirror's noise current reaches the
 opposite folding node multiplied by the 1:3 ratio, while the signal gain is
 only four times one input device's gm. With the first-cut sizes the noise
 bench read 244.9 nV/rtHz at 1 kHz at tt, and ngspice's device contributions
@@ -320,18 +375,23 @@ Attempts
    came within 2 degrees of their ff_cold margins.
 
 Chosen sizes
-   Attempt 5 is kept, with each input device drawn as four fingers of 12 um.
+   Attempt 5 is kept, with each input device drawn as eight fingers of 6 um.
+   Until the review of the drawn OTA the schematic gave them as four fingers,
+   so the schematic and the extraction used different model bins, and lvs
+   did not compare the finger counts.
 
    =================== ======================================= ==============================
    Devices             Size                                    Reason
    =================== ======================================= ==============================
-   xm1a/b, xm2a/b      w = 48, l = 2, nf = 4                   pair noise and hold-phase
+   xm1a/b, xm2a/b      w = 48, l = 2, nf = 8                   pair noise and hold-phase
                                                                feedback factor
    xm3a/b              w = 24, l = 0.75, nf = 4                least drain noise for a mirror
                                                                pole near 48 MHz at tt
    xm4a/b              w = 72, l = 0.75, nf = 12               the same 6 um fingers as xm3
    second integrator   two 7 x 7 um MIM capacitors across the  hold-phase margin
                        outputs, facing opposite ways (0.2 pF)
+   first integrator    the same 0.2 pF across the outputs      margin in the non-overlap gaps
+                       (Margin in the non-overlap gaps)
    =================== ======================================= ==============================
 
    Attempt 6 was 10% quieter but left 50.4 degrees at ff_cold, too close to
@@ -385,6 +445,39 @@ Cost of the extraction
    merged (57 devices) a loop run took 686 CPU-s at tt at reltol 1e-3 and
    chgtol 1e-15, about 1.8 times the first-cut OTA at the same settings.
 
+
+Margin in the non-overlap gaps
+   Twice a clock the first OTA holds Ci1 with every switch open, and Cs2 no
+   longer loads its output. ota_ac checked only the phases until the review
+   of the drawn OTA, and it now holds every network that either OTA passes
+   through in a clock: phi1, phi1d alone, the gap and phi2 for the first OTA,
+   and phi1, the gap and phi2 for the second. The other moments of a clock
+   (p2d alone high, the gap after it) gave the same margins within 0.01
+   degree in a one-off run of all six states at ff_hot and ss_hot (run W0).
+   With the integrators' wire loads added, the first OTA's gap read 45.25
+   degrees at ff_hot (24.2 MHz crossover) and 45.75 degrees at ss_hot on the
+   extraction (run W1). Two 7 by 7 um MIM capacitors across its outputs,
+   facing opposite ways (0.2 pF), raised the worst network at each corner to
+   53.48 degrees at ff_hot (19.0 MHz) through 56.76 degrees at ss_cold (run
+   W2). The settling error rose from 0.00039 to 0.00048% at ss_cold and from
+   0.00045 to 0.00056% at ss_hot. ota_swing at ss_cold stayed at 66.52 dB and
+   0.856 V. The noise density at 1 kHz and the white floor did not move
+   (107.57 and 35.46 nV/rtHz at tt), but the sampled noise bandwidth fell
+   from 14.7 to 12.2 MHz at tt and from 14.2 to 11.8 MHz at ff_hot, which
+   lowers the sampled white variance by 16.6%. A capacitor draws no supply
+   current.
+
+   The held decks between the phases hold the clock generator's delay node
+   and every floating plate and refresh capacitor at their clocked values.
+   Left to leakage, the phi1d deck at ss_hot took 700 to 1000 Newton
+   iterations, fell back to gmin stepping and left the comparator's latch
+   balanced at 0.921 V, which the rail check failed.
+
+   Runs W1 and W2 are ``signoff sim signoff/vesdm2.toml BENCH --corner C``
+   for ota_ac at the five corners, settling at ss_cold and ss_hot, ota_swing
+   at ss_cold without samples and noise at tt and ff_hot, on commit 41c4b7e
+   (wire loads and the new bench) and 162c5f8 (the load capacitor). Run W0
+   was a one-off copy of ota_ac on commit 41c4b7e that held all six states.
 
 Model
 -----
@@ -440,3 +533,36 @@ The Cs1 slip at the hot corners
    a swing of 0. A walk that covers less than +-0.5 V now gives only its
    reach, as a lower bound of the swing. Both corners then read -16.4 dB
    (model bench on the patched copy, single runs).
+
+In-band noise shares
+   The OTA's density at 1 kHz is mostly 1/f noise, but the band's noise is
+   not. With the parameters of run M1 the white noise that every clock
+   samples is 39.1 to 47.8% of the in-band noise over the corners, 1/f noise
+   32.6 to 39.5% and kT/C 19.1 to 21.5%. The model bench prints these shares
+   (share_white_pct, share_flicker_pct, share_ktc_pct), worked out from its
+   parameters in the bins and under the window of the SNDR, and the density
+   of its input noise sequence at 1 kHz (sequence_1k_nv). The sampled white
+   noise scales as kT over the first OTA's effective load in phi2, so it is
+   the larger lever for the 80 dB stretch row: with run M1's parameters at
+   ff_hot the model gives 80.3 dB with that variance halved and 80.8 dB
+   without 1/f noise.
+
+1/f coefficient from 30 Hz
+   flicker_k was fitted from 100 Hz, while bins 2 to 6 hold a third of the
+   band's 1/f power and the excess over the white floor falls as f^-1.20 at
+   10 Hz to f^-1.14 at 1.8 kHz. Fed the bench's own spectrum, the model gave
+   0.23 dB less at tt and 0.26 dB less at ss_hot. The noise bench now sweeps
+   from 10 Hz, and flicker_k / f takes the power of the excess from 30 Hz to
+   2 kHz, so the model keeps one 1/f parameter. A run at 100 points a decade
+   agreed within 0.005%. flicker_k rose from 1.158e-11 to 1.320e-11 V^2 at
+   tt and from 1.352e-11 to 1.534e-11 V^2 at ss_hot (runs N0 and N1), and
+   sndr_db fell from 81.06 to 80.86 dB and from 80.31 to 80.08 dB (runs M0
+   and M1). The model is still 0.05 to 0.11 dB optimistic, because the
+   window's leakage from bin 1 finds the spectrum above flicker_k / f there.
+   A fitted exponent (1.162 at both corners) would remove that but add a
+   parameter.
+
+   Runs N0 and N1 are the noise bench and M0 and M1 the model bench, each
+   ``signoff sim signoff/vesdm2.toml BENCH --corner C`` on commit 284a176
+   (N0, M0) and b86e0af (N1, M1), before the first integrator's load
+   capacitor.

@@ -179,3 +179,108 @@ hiding the small input step between +-0.5 V outputs, but two samples at
 ss_cold gave the same gain and swing_v to four digits at reltol 1e-5. The
 comparator at the failing crossing decides +-1 mV in 0.93 ns with 0.06 mV of
 hysteresis, so finding 2 is not a comparator fault.
+
+Review of the drawn OTA and the model
+-------------------------------------
+
+The drawn OTA, the model and the benches were reviewed from the netlists,
+the layout script, the model's own parameters and a CI run on a clean clone,
+with ota_ac's code rerun on a network that it did not check and single loop
+runs at inputs and crossings that CI does not run. The findings below are
+numbered within this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Twice a clock the first OTA holds Ci1 with every switch open, and Cs2
+       no longer loads its output. ota_ac checked the phases alone, and
+       with the second integrator's inputs moved to vcm its code gave
+       42.48 deg at ff_hot and 44.08 deg at ff_cold on the extraction, so
+       the 45 deg row held only on the networks that the bench checked.
+     - serious
+     - ota_ac holds every network of a clock: phi1, phi1d alone, the gap and
+       phi2 for the first OTA, and phi1, the gap and phi2 for the second.
+       0.2 pF across the first OTA's outputs restores at least 53 deg in
+       every network at every corner on the extraction.
+     - ota_ac at every corner in both configurations, which prints each
+       network's margins and crossover (design notes, Margin in the
+       non-overlap gaps).
+   * - 2
+     - The datasheet and the design notes said that the band's noise is 1/f
+       noise from the mirrors. From the model's own parameters the sampled
+       white noise was 41 to 50% of the in-band noise, 1/f noise 28 to 34%
+       and kT/C 20 to 22%.
+     - serious
+     - The model bench prints the three in-band shares and the density of
+       its input noise sequence at 1 kHz, and the documents state them.
+     - share_white_pct, share_flicker_pct, share_ktc_pct and sequence_1k_nv
+       of the model bench at every corner; test_shares_add_up,
+       test_shares_of_unequal_parts_in_both_orders and the density tests in
+       tests/test_model.py.
+   * - 3
+     - flicker_k was fitted from 100 Hz, while bins 2 to 6 of the band hold a
+       third of its 1/f power and the spectrum falls faster than 1/f there.
+       Fed the bench's own spectrum, the model was 0.23 to 0.26 dB
+       optimistic.
+     - minor
+     - The noise bench sweeps from 10 Hz, and flicker_k / f takes the power
+       of the spectrum's excess over the white floor from 30 Hz to 2 kHz.
+     - test_power_of_a_steeper_or_flatter_spectrum,
+       test_figure_does_not_move_with_the_grid and test_sweep_that_starts_late
+       in tests/test_spectrum.py; the noise bench at every corner.
+   * - 4
+     - layout/ota.py drew each input device as eight fingers of 6 um while
+       the schematic gave four, so the schematic and the extraction used
+       different model bins. The README called the p cascodes
+       interdigitated, while they are drawn as one island a side.
+     - minor
+     - The schematic gives the input devices as nf = 8, and the README and
+       the datasheet describe the cascodes as drawn. lvs does not compare
+       finger counts, so it would not have caught the first.
+     - lvs of the drawn OTA; the device lines of cells/ota.spice and the size
+       table of layout/ota.py, read side by side.
+   * - 5
+     - The integrator levels carried no estimated wire loads on the summing
+       nodes, the plates or the outputs.
+     - minor
+     - Each integrator has a load on each of those nets, estimated from its
+       MIM array with the bottom plates that the MIM model leaves out.
+     - every loop and block bench that includes the integrators.
+   * - 6
+     - PENDING_SETTLING
+   * - 7
+     - PENDING_THRESHOLD
+   * - 8
+     - ``make loop``, the README's main job, failed on a fresh clone, because
+       the loop target did not build the extraction that it simulates.
+     - serious
+     - The loop target builds the layout first, and the README says what
+       each command builds.
+     - ``make loop`` and ``make test`` on a fresh clone with an empty HOME
+       (README, Runs).
+   * - 9
+     - The ideal loop's known SQNR was the plan's 98.9 dB, computed with
+       another window, while the model's equations give 99.12 dB with its
+       periodic Hann window, and one record moves by 6 dB with the sine's
+       phase.
+     - minor
+     - The test builds the same loop a second way, as an error-feedback
+       filter with NTF (1 - z^-1)^2 around its own quantizer, under the
+       model's window, amplitude, bin and phase, which the test states once.
+     - test_error_feedback_loop_takes_the_same_bits and test_ideal_sqnr in
+       tests/test_model.py (identical bitstreams, 99.12 dB).
+   * - 10
+     - CI took 306.6 CPU-minutes, 235 of them in twenty loop runs of about
+       675 s (loop_dc) and 794 s (agreement), which would not finish within
+       CI's time on two cores.
+     - serious
+     - PENDING_CPU
+     - PENDING_CPU_COVER
+

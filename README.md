@@ -112,8 +112,8 @@ matplotlib with the pyparsing it calls, and pytest, at the versions in
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the whole loop at tt for 256 clocks with a DC input of 0.5 FS, printing the windowed bitstream mean, its error and the supply power |
-| `make test` | the tests of the measurement code and the model |
+| `make loop` | the main job: builds `build/venv` and the OTA's extraction first (as `make layout`), then runs the whole loop at tt for 256 clocks with a DC input of 0.5 FS and prints the windowed bitstream mean, its error and the supply power |
+| `make test` | builds `build/venv` first, then runs the tests of the measurement code and the model |
 | `make layout` | draws the OTA into `build/gds/ota.gds`, extracts it and merges its fingers into `build/extracted/ota_merged.spice` |
 | `make signoff` | the whole sign-off of both configurations, as CI does in `.ci/run` |
 | `make crossings` | the block benches and the loop at the crossings of the ranges, outside CI |
@@ -145,10 +145,13 @@ included by the testbenches.
 
 `layout/ota.py` draws the ota cell with gdstk, and `layout/plot.py` renders
 the picture below from it. The input pairs form a two-dimensional common
-centroid with a row of dummies around it, the 1:3 recycling mirrors are
-interdigitated with end dummies, and the cascodes, output sources and cmref
-replica are interdigitated units of one finger width. The CMFB capacitors are
-MIM units. n devices sit in a p-tap ring and p devices in an n-tap ring,
+centroid of eight 6 um fingers a device (as the schematic gives them) with a
+row of dummies around it, and the 1:3 recycling mirrors are interdigitated
+with end dummies. The output sources interleave their cmg and cmref units
+within each side. The p cascodes are drawn as one island of ten fingers a
+side, mirrored about the cell's axis with the replica's cascode between
+them, and are not interdigitated, because the two sides have different
+sources (topa, topb). The CMFB capacitors are MIM units. n devices sit in a p-tap ring and p devices in an n-tap ring,
 and the input pairs have an n-well of their own on net tail.
 
 ![ota layout](doc/ota_layout.png)
