@@ -275,7 +275,15 @@ Loop run at chgtol 1e-13
    The narrow window failed because p1 rises up to 0.45 ns sooner in the
    first clocks than at the moment that the deck's first run measures, and
    at ss_hot the common-mode fall of the latch nodes began before the first
-   breakpoint. The window keeps its start 1 ns before the decision. With
+   breakpoint. Every later clock of those five runs decided right, and the
+   latch nodes' difference passed 10 mV no earlier than 14 ps before the
+   measured moment in any clock after the fifth. The window therefore opens
+   1 ns before the decision in the 32 start-up clocks, from two pulse sources
+   of 32 periods, and 0.3 ns before it after them. On the circuit with the
+   first integrator's load capacitor this took 105 points a clock in the
+   window against 130, and the runs at tt, ss_hot and ff_cold decided every
+   bit right and read the same windowed means as the deck with the early
+   window in every clock (run P2). With
    chgtol 1e-13 the latch nodes still regenerate inside breakpoint intervals
    whose steps grow from 10 to 40 ps, and the solver's tolerances then hold
    those steps near the regeneration time constant of about 15 ps. Gear
@@ -283,9 +291,9 @@ Loop run at chgtol 1e-13
    which is why looser tolerances in the window took decisions of up to
    100 mV the wrong way.
 
-   The kept settings ran 256 clocks at the five corners and the four
-   crossings (run P) in 226 to 304 CPU-s with every decision right, against
-   604 to 681 CPU-s before (run B). No SR latch flip was seen in those nine
+   The kept settings, with the early window in every clock, ran 256 clocks
+   at the five corners and the four crossings (run P) in 226 to 304 CPU-s
+   with every decision right, against 604 to 681 CPU-s before (run B). No SR latch flip was seen in those nine
    runs. The windowed means against the tight runs of doc/crossings.rst are
    in Loop settings against a tight run there.
 
