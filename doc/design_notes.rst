@@ -275,9 +275,10 @@ Loop run at chgtol 1e-13
    The narrow window failed because p1 rises up to 0.45 ns sooner in the
    first clocks than at the moment that the deck's first run measures, and
    at ss_hot the common-mode fall of the latch nodes began before the first
-   breakpoint. Every later clock of those five runs decided right, and the
-   latch nodes' difference passed 10 mV no earlier than 14 ps before the
-   measured moment in any clock after the fifth. The window therefore opens
+   breakpoint. Every later clock of those five runs decided right, and in
+   40-clock runs at tt, ss_cold, ss_hot and ff_cold the latch nodes'
+   difference passed 10 mV no earlier than 3 ps before the measured moment
+   in any clock after the fifth. The window therefore opens
    1 ns before the decision in the 32 start-up clocks, from two pulse sources
    of 32 periods, and 0.3 ns before it after them. On the circuit with the
    first integrator's load capacitor this took 105 points a clock in the
