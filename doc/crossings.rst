@@ -129,6 +129,20 @@ P
    netlists of commit 284a176, in plain ngspice at the five corners and the
    four crossings, xin = 0.5, three at a time beside other work (226 to
    304 CPU-s each).
+P2
+   the loop deck with the breakpoints of commit 58534bf (the early window
+   in the start-up clocks alone) on the netlists of commit 02ebb4f, in plain
+   ngspice at tt, ss_hot and ff_cold, xin = 0.5, three at a time (249 to
+   269 CPU-s each).
+N
+   the loop deck with chgtol 1e-13 and the early window in every clock on
+   the netlists of commit 02ebb4f, in plain ngspice at the four crossings,
+   xin = 0.5, beside the runs of T3 (217 to 260 CPU-s each).
+T3
+   the tight loop run on the netlists of commit 02ebb4f, with the first
+   integrator's load capacitor and the integrators' wire loads, at the five
+   corners and the four crossings, xin = 0.5, seven at once (1264 to
+   1529 CPU-s each).
 
 Mismatch samples
 ----------------
