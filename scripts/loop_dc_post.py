@@ -22,8 +22,8 @@ def number(name):
         raise measure.MeasureError(f"{name} = {value!r} is not a number") from None
 
 
-def figures(folder, vdd, xin):
-    """(error_pct, mean, power_uw) of a loop run's loop.txt."""
+def measured(folder, vdd, xin):
+    """{figure: value} of a loop run's loop.txt."""
     time, (clk, bit, current, strobe, difference) = measure.read_wrdata(
         Path(folder) / "loop.txt", ["v(clk)", "v(bit)", "i(vsupply)", "v(xdut.p1)", "y2"])
     # start-up clocks before the window may hold an undecided bit
@@ -32,12 +32,9 @@ def figures(folder, vdd, xin):
         raise measure.MeasureError(f"{bits.size} clock periods, the bench needs {measure.MIN_BITS}")
     mean = measure.windowed_mean(bits)
 
-    # a decision against the comparator's input is the solver's, not the circuit's
-    wrong = measure.wrong_decisions(time, clk, strobe, difference, bits, vdd)
-    if wrong:
-        index, millivolts = wrong[0]
-        raise measure.MeasureError(f"{len(wrong)} decisions disagree with the comparator input, "
-                                   f"the first in clock {index} with {millivolts:+.2f} mV")
+    # a decision that no one threshold explains is the solver's, not the circuit's
+    threshold = measure.decision_threshold(
+        measure.decision_inputs(time, clk, strobe, difference, bits, vdd))
 
     # power window opens at the rising edge of the first windowed period
     falling = measure.crossings(time, clk, vdd / 2, falling=True)
@@ -47,15 +44,20 @@ def figures(folder, vdd, xin):
     if before.size == 0:
         raise measure.MeasureError("no rising clock edge before the window")
     power = measure.supply_power_uw(time, current, vdd, before[-1], time[-1])
-    return measure.dc_error_pct(mean, xin), mean, power
+    return {"error_pct": measure.dc_error_pct(mean, xin), "mean": mean, "power_uw": power,
+            "decision_threshold_mv": threshold}
+
+
+def figures(folder, vdd, xin):
+    """(error_pct, mean, power_uw) of a loop run's loop.txt."""
+    found = measured(folder, vdd, xin)
+    return found["error_pct"], found["mean"], found["power_uw"]
 
 
 def main():
-    error, mean, power = figures(environment("SIGNOFF_DIR"), number("SIGNOFF_VDD"),
-                                 number("SIGNOFF_XIN"))
-    print(f"error_pct = {error:.6g}")
-    print(f"mean = {mean:.6g}")
-    print(f"power_uw = {power:.6g}")
+    found = measured(environment("SIGNOFF_DIR"), number("SIGNOFF_VDD"), number("SIGNOFF_XIN"))
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -113,33 +113,54 @@ def sample_bits(time, clk, bit, vdd, settling=0):
 DECISION_MV = 2.0
 
 
-def wrong_decisions(time, clk, strobe, difference, bits, vdd, threshold_mv=DECISION_MV):
-    """Decisions that disagree with the comparator's input, as (index, mV).
+def decision_inputs(time, clk, strobe, difference, bits, vdd):
+    """(index, mV, bit) of every decided bit, with the comparator's input at its decision.
 
     bits[k] is the bit sampled at the k-th falling edge of clk; its decision
     was taken at the last rise of the comparator clock (strobe) before that
     edge, where difference is the comparator's differential input.  Undecided
-    bits (0) and inputs within threshold_mv are not judged.
+    bits (0) and a bit with no strobe before it are left out.
     """
     arrays = [np.asarray(array, dtype=float) for array in (time, clk, strobe, difference)]
     time, clk, strobe, difference = arrays
     bits = np.asarray(bits)
-    _finite(time, clk, strobe, difference, vdd, threshold_mv)
+    _finite(time, clk, strobe, difference, vdd)
     if not (time.shape == clk.shape == strobe.shape == difference.shape) or time.size < 2:
         raise MeasureError("time, clk, strobe and difference must be equal vectors of two or more points")
     edges = crossings(time, clk, vdd / 2, falling=True)
     if edges.size != bits.size:
         raise MeasureError(f"{bits.size} bits for {edges.size} falling clock edges")
     rises = crossings(time, strobe, vdd / 2, falling=False)
-    wrong = []
+    decided = []
     for index, (edge, bit) in enumerate(zip(edges, bits)):
         before = rises[rises < edge]
-        if before.size == 0 or bit == 0:
-            continue
-        millivolts = 1e3 * float(np.interp(before[-1], time, difference))
-        if abs(millivolts) > threshold_mv and np.sign(millivolts) != bit:
-            wrong.append((index, millivolts))
-    return wrong
+        if before.size and bit != 0:
+            decided.append((index, 1e3 * float(np.interp(before[-1], time, difference)), int(bit)))
+    return decided
+
+
+def decision_threshold(decided, band_mv=DECISION_MV):
+    """The comparator threshold in mV that every decision of a run agrees with.
+
+    decided holds (index, mV, bit) as decision_inputs gives them.  The
+    threshold lies midway between the highest input decided low and the
+    lowest decided high, and every decision must agree with it to within
+    band_mv, so that a mismatch sample's own offset passes while decisions
+    that need two thresholds more than 2 band_mv apart raise.
+    """
+    _finite(band_mv)
+    low = [(millivolts, index) for index, millivolts, bit in decided if bit < 0]
+    high = [(millivolts, index) for index, millivolts, bit in decided if bit > 0]
+    if not low or not high:
+        raise MeasureError(f"{len(low)} decisions low and {len(high)} high, "
+                           "so no threshold can be found")
+    highest_low, low_index = max(low)
+    lowest_high, high_index = min(high)
+    if highest_low - lowest_high > 2 * band_mv:
+        raise MeasureError(f"no one threshold explains the decisions within {band_mv:g} mV: "
+                           f"clock {low_index} decided low at {highest_low:+.2f} mV and "
+                           f"clock {high_index} high at {lowest_high:+.2f} mV")
+    return (highest_low + lowest_high) / 2
 
 
 def windowed_mean(bits):

@@ -155,37 +155,71 @@ def decision_run(inputs_mv, bits, delay=3e-9):
     return np.array(time), np.array(clk), np.array(strobe), np.array(difference), np.array(bits)
 
 
-def test_wrong_decisions_finds_the_disagreeing_bit():
-    run = decision_run([5.0, -5.0, 30.0, -0.5, 4.0], [1, -1, -1, 1, 1])
-    assert measure.wrong_decisions(*run, vdd=1.8) == [(2, pytest.approx(30.0))]
+def threshold(inputs_mv, bits):
+    return measure.decision_threshold(measure.decision_inputs(*decision_run(inputs_mv, bits), vdd=1.8))
 
 
-def test_wrong_decisions_polarity():
-    run = decision_run([5.0, -5.0], [-1, 1])
-    assert [index for index, _ in measure.wrong_decisions(*run, vdd=1.8)] == [0, 1]
+def test_decision_threshold_at_zero():
+    assert threshold([5.0, -5.0, 30.0, -0.5, 0.7], [1, -1, 1, -1, 1]) == pytest.approx(0.1)
 
 
-def test_wrong_decisions_threshold_and_undecided():
-    run = decision_run([-1.9, 3.0, 2.1], [1, 0, -1])
-    assert measure.wrong_decisions(*run, vdd=1.8) == [(2, pytest.approx(2.1))]
+@pytest.mark.parametrize("offset", [5.0, -5.0])
+def test_decision_threshold_of_an_offset(offset):
+    # decisions against a comparator whose threshold is offset, which the old zero check failed
+    inputs = [offset + step for step in (-20.0, 0.4, -0.6, 12.0, -3.0, 0.6, -0.4)]
+    bits = [1 if value > offset else -1 for value in inputs]
+    assert threshold(inputs, bits) == pytest.approx(offset, abs=0.01)
 
 
-def test_wrong_decisions_reads_the_input_at_the_comparator_clock():
+def test_decision_threshold_either_order():
+    inputs, bits = [-20.0, 4.0, 6.5, 30.0, 7.0, 3.0], [-1, -1, 1, 1, 1, -1]
+    assert threshold(inputs, bits) == pytest.approx(5.25)
+    assert threshold(inputs[::-1], bits[::-1]) == pytest.approx(5.25)
+
+
+def test_decision_threshold_band_edge():
+    # 4 mV between the highest low and the lowest high is the most one threshold explains
+    assert threshold([-20.0, 7.0, 3.0, 20.0], [-1, -1, 1, 1]) == pytest.approx(5.0)
+    with pytest.raises(MeasureError, match="clock 1 decided low at \\+7.10 mV and clock 2 high at \\+3.00"):
+        threshold([-20.0, 7.1, 3.0, 20.0], [-1, -1, 1, 1])
+
+
+@pytest.mark.parametrize("inputs, bits", [
+    ([-20.0, 10.0, 5.0, 20.0], [-1, -1, 1, 1]),
+    ([20.0, 5.0, 10.0, -20.0], [1, 1, -1, -1]),
+])
+def test_decision_threshold_two_thresholds_apart(inputs, bits):
+    # low at +10 mV and high at +5 mV need thresholds 5 mV apart
+    with pytest.raises(MeasureError, match="no one threshold"):
+        threshold(inputs, bits)
+
+
+def test_decision_threshold_skips_undecided_bits():
+    assert threshold([-1.0, 50.0, 1.0], [-1, 0, 1]) == pytest.approx(0.0)
+
+
+def test_decision_threshold_needs_both_signs():
+    with pytest.raises(MeasureError, match="0 decisions low and 3 high"):
+        threshold([5.0, 6.0, 7.0], [1, 1, 1])
+
+
+def test_decision_inputs_read_at_the_comparator_clock():
     # the input moves after the decision, which must not count
-    time, clk, strobe, difference, bits = decision_run([5.0, 5.0], [1, 1])
+    time, clk, strobe, difference, bits = decision_run([5.0, -5.0], [1, -1])
     difference[(time > 10e-9) & (time < 1e-6)] = -0.05
-    assert measure.wrong_decisions(time, clk, strobe, difference, bits, vdd=1.8) == []
+    assert measure.decision_inputs(time, clk, strobe, difference, bits, vdd=1.8) == [
+        (0, pytest.approx(5.0), 1), (1, pytest.approx(-5.0), -1)]
 
 
-def test_wrong_decisions_rejects():
+def test_decision_inputs_rejects():
     time, clk, strobe, difference, bits = decision_run([5.0, 5.0], [1, 1])
     with pytest.raises(MeasureError, match="bits for"):
-        measure.wrong_decisions(time, clk, strobe, difference, bits[:1], vdd=1.8)
+        measure.decision_inputs(time, clk, strobe, difference, bits[:1], vdd=1.8)
     with pytest.raises(MeasureError, match="equal vectors"):
-        measure.wrong_decisions(time, clk, strobe[:-1], difference, bits, vdd=1.8)
+        measure.decision_inputs(time, clk, strobe[:-1], difference, bits, vdd=1.8)
     difference[3] = np.nan
     with pytest.raises(MeasureError, match="nan"):
-        measure.wrong_decisions(time, clk, strobe, difference, bits, vdd=1.8)
+        measure.decision_inputs(time, clk, strobe, difference, bits, vdd=1.8)
 
 
 def test_windowed_mean_rejects_an_undecided_bit_in_the_window():
@@ -473,6 +507,20 @@ def test_loop_dc_post(tmp_path):
     assert figures["mean"] == pytest.approx(3 / 7, abs=1e-5)
     assert figures["error_pct"] == pytest.approx(100 * (3 / 7 - 0.4), abs=1e-4)
     assert figures["power_uw"] == pytest.approx(1.8 * 105, abs=0.01)
+    # every decision has 20 mV of its own sign
+    assert figures["decision_threshold_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, threshold_mv", [
+    ("loop_offset.txt", 5.0),
+    # one decision low at +10 mV among inputs of +-20 mV is explained by a threshold of 15 mV
+    ("loop_wrong.txt", 15.0),
+])
+def test_loop_dc_post_threshold(tmp_path, case, threshold_mv):
+    result = run_post("loop_dc_post.py", with_case(tmp_path, case, "loop.txt"),
+                      SIGNOFF_VDD="1.8", SIGNOFF_XIN="0.4")
+    assert result.returncode == 0, result.stderr
+    assert printed(result)["decision_threshold_mv"] == pytest.approx(threshold_mv, abs=1e-3)
 
 
 @pytest.mark.parametrize("case, variables, message", [
@@ -482,7 +530,8 @@ def test_loop_dc_post(tmp_path):
     (None, {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "cannot read"),
     ("loop_short.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "256"),
     ("loop_garbled.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "garbled"),
-    ("loop_wrong.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"}, "clock 150 with +10.00 mV"),
+    ("loop_split.txt", {"SIGNOFF_VDD": "1.8", "SIGNOFF_XIN": "0"},
+     "clock 150 decided low at +10.00 mV and clock 151 high at +5.00 mV"),
 ])
 def test_loop_dc_post_fails(tmp_path, case, variables, message):
     if case:

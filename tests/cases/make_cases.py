@@ -26,7 +26,7 @@ def piecewise(points, grid):
     return np.interp(grid, times, values)
 
 
-def loop_case(name, periods, garbled_period=None, wrong_period=None):
+def loop_case(name, periods, garbled_period=None, inputs_mv=None):
     """Clock, bit, supply current, comparator clock and input of an ideal loop run.
 
     The bit is low for the start-up periods and then repeats PATTERN, whose
@@ -35,8 +35,9 @@ def loop_case(name, periods, garbled_period=None, wrong_period=None):
     supply draws 300 uA during start-up, then 100 uA plus a 5 pC spike as the
     bit changes in every period (105 uA mean). The comparator clock follows
     the clock by 3 ns, and its input is 20 mV of the bit's sign through each
-    period, or 10 mV of the other sign in wrong_period.
+    period, or the value that inputs_mv gives for the period.
     """
+    inputs_mv = inputs_mv or {}
     clk, bit, current = [(0.0, 0.0)], [], [(0.0, -300e-6)]
     strobe, difference = [(0.0, 0.0)], []
     level = 0.0
@@ -51,7 +52,7 @@ def loop_case(name, periods, garbled_period=None, wrong_period=None):
         strobe += [(start + 3e-9, 0.0), (start + 3e-9 + EDGE, VDD),
                    (start + PERIOD / 2 + 3e-9, VDD), (start + PERIOD / 2 + 3e-9 + EDGE, 0.0)]
         sign = 1.0 if value > VDD / 2 else -1.0
-        input_level = -0.01 * sign if k == wrong_period else 0.02 * sign
+        input_level = 1e-3 * inputs_mv.get(k, 20.0 * sign)
         difference += [(start + 1e-10, input_level), (start + PERIOD - 1e-10, input_level)]
         level = value
         if k == STARTUP_PERIODS:
@@ -81,6 +82,9 @@ if __name__ == "__main__":
     loop_case("loop.txt", 256)
     loop_case("loop_short.txt", 8)
     loop_case("loop_garbled.txt", 256, garbled_period=200)
-    loop_case("loop_wrong.txt", 256, wrong_period=150)
+    # period 150 decides low and period 151 high
+    loop_case("loop_wrong.txt", 256, inputs_mv={150: 10.0})
+    loop_case("loop_offset.txt", 256, inputs_mv={150: 4.0, 151: 6.0})
+    loop_case("loop_split.txt", 256, inputs_mv={150: 10.0, 151: 5.0})
     swing_case("swing.txt", 0.8)
     swing_case("swing_narrow.txt", 0.6)
