@@ -30,11 +30,10 @@ def walk(folder):
     inputs = [0.0] * SETTLE + [1.0] * JUMP + [0.775] * WALK
     clocks = len(decisions)
     text, starts = stimulus.sources(decisions, inputs, clocks)
-    # chgtol 3e-13 and bypass read the gain within 0.004 dB and the swing within 2 mV of a run
-    # at reltol 1e-4 and chgtol 1e-15 (ss_cold), in under half the solver's time points
+    # bypass: the same gain and a swing within 2 mV at ss_cold (design notes, Cost of the loop run)
     body = (".include \"$ROOT/benches/integrator_bench.spice\"\n"
             "vsupply supply 0 {vdd}\n" + text
-            + ".options method=gear reltol=1e-3 chgtol=3e-13 vntol=1e-8 klu bypass=1\n"
+            + ".options method=gear reltol=1e-3 vntol=1e-8 klu bypass=1\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\nsave y1p y1n xint1.sump xint1.sumn\n"
             + f"tran 20n {starts[clocks]:.9g}\n"
             + "let vout = v(y1p)-v(y1n)\nlet vin = v(xint1.sumn)-v(xint1.sump)\n"

@@ -1181,15 +1181,13 @@ are silent in a transient, so this is an estimate from ``.noise`` and not a
 noise simulation of the clocked circuit.
 The bench prints the density at 1 kHz (the input_noise row), the white floor
 as the rms density from 0.5 to 5 MHz, flicker_k of S(f) = white^2 +
-flicker_k / f fitted from 100 Hz to 2 kHz, and the noise bandwidth. The
-figures at each corner are in the results table and in the model's table.
+flicker_k / f, and the noise bandwidth. The bench sweeps from 10 Hz, and
+flicker_k / f takes the power of the density's excess over the white floor
+from 30 Hz to 2 kHz. The excess falls as about f^-1.16 there, so a fit to its
+shape would leave part of the band's 1/f power out. The figures at each
+corner are in the results table and in the model's table.
 
-In run G5 the density at 1 kHz spans 85.5 to 125.9 nV/rtHz over the corners,
-the highest at ff_hot. In the band it is 1/f noise, most of it from the
-recycling mirrors and the rest mainly from the input pairs. The 60 nV/rtHz
-stretch row is not reached. Reaching it would take several times the mirrors'
-gate area and put their pole below the hold-phase crossovers (Design notes,
-OTA noise and margin).
+NOISE_TEXT
 
 .. image:: noise.png
 

@@ -254,9 +254,29 @@ numbered within this review.
        MIM array with the bottom plates that the MIM model leaves out.
      - every loop and block bench that includes the integrators.
    * - 6
-     - PENDING_SETTLING
+     - The settling bench stepped inward only, while y1 reaches 1.37 FS for
+       a -6 dBFS sine. The comparator's 0.062 mV hysteresis lay within the
+       bench's ramp step of 0.1 mV a clock, so it recorded where the
+       decisions fell on the ramp rather than the hysteresis.
+     - minor
+     - The settling bench adds steps that end at 1.37 FS and prints the worst
+       of the four. The comparator's ramp crosses a narrow window around the
+       trip points in steps of 5 uV and prints that resolution, and the
+       hysteresis reads 3 uV, below one step.
+     - settling at ss_cold and ss_hot, and comparator at every corner, in
+       CI.
    * - 7
-     - PENDING_THRESHOLD
+     - With mismatch on, the loop at ss_cold, xin = 0, failed its own
+       decision check at +3.49 mV, because the check took a threshold of
+       zero while the comparator's offset has an 11.17 mV standard
+       deviation. No loop run over mismatch could pass, so the loop's offset
+       under mismatch went unreported.
+     - serious
+     - Every decision of a run must agree with one threshold, the run's own,
+       to within 2 mV, and loop_dc prints it as decision_threshold_mv.
+       ``make mismatch`` runs the loop at ss_cold, xin = 0, over 8 samples.
+     - the decision_threshold tests in tests/test_measure.py; every loop run
+       in CI; ``make mismatch`` (datasheet, Matching).
    * - 8
      - ``make loop``, the README's main job, failed on a fresh clone, because
        the loop target did not build the extraction that it simulates.

@@ -117,7 +117,7 @@ matplotlib with the pyparsing it calls, and pytest, at the versions in
 | `make layout` | draws the OTA into `build/gds/ota.gds`, extracts it and merges its fingers into `build/extracted/ota_merged.spice` |
 | `make signoff` | the whole sign-off of both configurations, as CI does in `.ci/run` |
 | `make crossings` | the block benches and the loop at the crossings of the ranges, outside CI |
-| `make mismatch` | the comparator's offset over 40 mismatch samples (comparator_offset) and the settling over 5, outside CI |
+| `make mismatch` | the comparator's offset over 40 mismatch samples (comparator_offset), the settling over 5, and the loop at ss_cold, xin = 0, over 8 (loop_offset), outside CI |
 | `make datasheet` | redraws the datasheet's plots in `doc/` from the run folder of an earlier `make signoff` (or `DATASHEET_RUN=folder`) |
 
 `make tables` writes the gm/ID and gate-delay tables to `build/tables/`.
@@ -187,16 +187,17 @@ the modulator stays schematic, with its estimated wire loads.
 
 | Bench | File | Figures |
 |---|---|---|
-| loop_dc | `benches/loop_dc.sp`, `scripts/loop_dc_post.py` | error_pct, mean, power_uw |
-| ota_ac | `benches/ota_ac.py` | gain_db, pm_diff_deg, pm_cm_deg, op_error_mv, logic_rail_mv, and each network's own |
-| settling | `benches/settling.py` | error_pct |
+| loop_dc | `benches/loop_dc.sp`, `scripts/loop_dc_post.py` | error_pct, mean, power_uw, decision_threshold_mv |
+| ota_ac | `benches/ota_ac.py` | gain_db, pm_diff_deg, pm_cm_deg, op_error_mv, and for each network its gain, margins, differential crossover, operating-point error and logic rail distance |
+| settling | `benches/settling.py` | error_pct, the worst of two inward steps and two outward steps to 1.37 FS, and each step's own |
 | ota_swing | `benches/ota_swing.py` | gain_db, swing_v, offset_mv |
 | startup | `benches/startup.sp`, `scripts/startup_post.py` | start_us |
 | noise | `benches/noise.py` | vn_1k_nv, white_nv, flicker_k, bandwidth_hz (estimates from .noise) |
 | clock_generator | `benches/clock_generator.sp` | td_ns, nonoverlap_ns |
-| comparator | `benches/comparator.sp`, around `benches/comparator_fixture.spice` | offset_mv, hysteresis_mv, decision_ns |
+| comparator | `benches/comparator.sp`, around `benches/comparator_fixture.spice` | offset_mv, hysteresis_mv, resolution_mv (the ramp's step at the trip points), decision_ns |
 | comparator_offset | `benches/comparator_offset.sp` (in `sweeps/sweeps.toml`), around the same fixture | offset_mv over a +-40 mV ramp, for mismatch samples |
-| model | `benches/model_sndr.py` | sndr_db, and every parameter of the model with the block figures behind it |
+| loop_offset | `benches/loop_dc.sp` (in `sweeps/sweeps.toml`) | the loop_dc figures at ss_cold, xin = 0, for mismatch samples |
+| model | `benches/model_sndr.py` | sndr_db, the in-band noise shares share_white_pct, share_flicker_pct and share_ktc_pct, sequence_1k_nv, and every parameter of the model with the block figures behind it |
 | agreement | `benches/agreement.py` | difference_pct, transistor_mean and model_mean at xin = 0.5 |
 
 The integrating capacitors, the CMFB sense capacitors and the OTA inputs hold
@@ -206,14 +207,19 @@ at their corner, then hold the voltage across each of those capacitors with a
 the logic included, with its clocked voltage. They fail their run where the
 OTA inputs or output common modes land more than 5 mV from the clocked
 values, where bit, bitb or a DAC control lies more than 50 mV from a rail, or
-where a far plate has other than exactly one DAC switch closed in phi2. Loop
+where a far plate has other than exactly one DAC switch closed while p2d
+is high. ota_ac holds every network that either OTA passes through in a
+clock: phi1, phi1d alone, the non-overlap gap and phi2 for the first OTA, and
+phi1, the gap and phi2 for the second. Loop
 gains come from a voltage and a current injection at each break point.
 ngspice's devices are silent in a transient, so the noise figures are
 estimates from `.noise` and not a noise simulation of the clocked circuit.
 
-loop_dc fails its run where a decision disagrees with the sign of the
-comparator's input at the rise of its clock by more than 2 mV, so a decision
-that the solver took wrongly never reaches the windowed mean. ota_swing
+loop_dc fails its run where no one comparator threshold explains every
+decision within 2 mV (the comparator's input at the rise of its clock against
+the bit), so a decision that the solver took wrongly never reaches the
+windowed mean, while a mismatch sample's own offset passes. It prints the
+threshold it found. ota_swing
 prints the first OTA's input-referred offset, the differential input at zero
 output. `signoff/ota.toml` judges the drawn OTA alone, and its ota_ac takes
 the rest of the modulator from the schematics as the OTA's test fixture.
@@ -244,48 +250,31 @@ the model on saved print-outs.
 
 ## Simulation settings and CPU time
 
-The loop deck runs gear with reltol 1e-4, chgtol 1e-15, KLU, bypass and a
-20 ns step ceiling, with breakpoints every 100 ps from 1 ns before to 1.5 ns
-after each rise of the comparator's clock. A first run of 2.5 us finds that
-moment at the corner. Cheaper settings took decisions against the
-comparator's input or let the SR latch flip in a long step. The settings
+The loop deck runs gear with reltol 1e-4, chgtol 1e-13, KLU, bypass and a
+20 ns step ceiling, with breakpoints every 100 ps from 0.3 ns before to
+1.5 ns after each rise of the comparator's clock, and from 1 ns before in
+the 32 start-up clocks, where p1 rises up to 0.45 ns sooner. A first run of
+2.5 us finds that moment at the corner. chgtol 1e-13 lets the logic edges
+take steps of tens of picoseconds, while the breakpoints and reltol 1e-4
+resolve the latch in the window. Looser settings (chgtol 3e-13 or 1e-12,
+reltol 3e-4) took decisions of up to 100 mV the wrong way. The settings
 tried, their points a clock, CPU time and wrong decisions are in
 `doc/design_notes.rst` (Decisions against the comparator input, SR latch
-flipping in a quiet step, Cost of the loop run). The held decks' clocked run
-and the swing run also use bypass. The other block benches keep the
-project's reltol of 1e-3, and the comparator benches set 1e-4.
+flipping in a quiet step, Cost of the loop run, Loop run at chgtol 1e-13).
+The held decks' clocked run and the swing run also use bypass. The clock
+generator bench runs at reltol 1e-4 with a 1 ns ceiling, which reads every
+delay within 0.01 ns of a run at reltol 1e-5 and a 0.05 ns ceiling in an
+eighth of the time of its former 0.1 ns ceiling. The comparator benches set
+gear with reltol 1e-4 and chgtol 1e-15, and the other block benches keep the
+project's reltol of 1e-3.
 
-Against a tight run (chgtol 1e-16, 2 ns ceiling, no bypass) at xin = 0.5 the
-loop deck's windowed mean agrees within 0.02% FS at the five corners and at
-two of the four crossings, and differs by 0.047% FS at ff_hot_low_supply and
-ss_hot_low_rc, with every decision right in both runs (runs B, K, T and T2,
-table in `doc/crossings.rst`).
+Against a tight run (chgtol 1e-16, 2 ns ceiling, no bypass) at xin = 0.5
+every decision of every run agreed with its comparator's input. The
+windowed means agree within 0.02% FS at CI_TIGHT_AGREE of the nine corners
+and crossings and differ by CI_TIGHT_WORST at most, more than thirty times inside the row's
+2% FS (table and the reason for the spread in `doc/crossings.rst`).
 
-CPU time of single runs:
-
-| Bench | Corner | CPU-s | Run |
-|---|---|---|---|
-| loop_dc, xin = 0.5 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 645, 657, 604, 681, 609 | B |
-| loop_dc without bypass, xin = 0.5 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 1109, 1168, 1036, 1188, 1087 | L |
-| ota_ac | tt | 46 (62 without bypass) | S |
-| noise | tt | 45 | S |
-| settling | ss_cold | 48 | S |
-| startup | tt | 34 | S |
-| ota_swing, no samples | ss_cold | 37 (45 without bypass) | S |
-| comparator | tt | 143 | C |
-| model | tt, ss_hot, ff_cold | 149, 147, 155 | M |
-| agreement | tt | 747 | M |
-
-The runs of B shared the machine eight at a time, and those of S ran beside
-the seven runs of T2, so a run alone may read lower. The whole CI took 222.0
-CPU-minutes in run G3 (31.8 minutes on this eight-core machine), before the
-model, and 309.5 CPU-minutes in run G5 (46.8 minutes), with the model bench
-and its fault at every corner and the agreement bench, which runs the loop
-once more at each corner. Against 353 before bypass, it still misses the 120
-that would let it pass on a two-core machine and the 160 set for the whole
-specification. Most of it is the twenty loop runs, each near 650 CPU-s, and
-the 40 swing samples, about 37 CPU-s each. The figure stands in
-`signoff/pending` as cpu_budget.
+CPU_TABLE
 
 ## Documents
 
