@@ -1187,7 +1187,15 @@ from 30 Hz to 2 kHz. The excess falls as about f^-1.16 there, so a fit to its
 shape would leave part of the band's 1/f power out. The figures at each
 corner are in the results table and in the model's table.
 
-NOISE_TEXT
+In run G6 the density at 1 kHz spans 85.5 to 125.9 nV/rtHz over the corners,
+the highest at ff_hot. At 1 kHz it is 1/f noise, most of it from the
+recycling mirrors, but the band's noise is not: the model bench divides the
+in-band noise into the OTA's white noise as every clock samples it, 1/f
+noise and kT/C, and at ff_hot in run G6 these are 42.2, 36.1 and 21.7%. The
+sampled white noise scales as kT over the first OTA's effective load in phi2
+and is the larger lever for the 80 dB stretch row, while chopping the first
+integrator would remove the 1/f part. The 60 nV/rtHz stretch row is not
+reached (Design notes, OTA noise and margin).
 
 .. image:: noise.png
 

@@ -301,6 +301,8 @@ numbered within this review.
        675 s (loop_dc) and 794 s (agreement), which would not finish within
        CI's time on two cores.
      - serious
-     - PENDING_CPU
-     - PENDING_CPU_COVER
+     - The loop deck runs at chgtol 1e-13 with its decision window, 313 to
+       362 CPU-s a run in CI, and the clock bench at reltol 1e-4 with a 1 ns
+       ceiling. CI still took 185.3 CPU-minutes, over the 160 set for it.
+     - The README's CPU table from run G6; cpu_budget in signoff/pending.
 

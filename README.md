@@ -270,11 +270,26 @@ project's reltol of 1e-3.
 
 Against a tight run (chgtol 1e-16, 2 ns ceiling, no bypass) at xin = 0.5
 every decision of every run agreed with its comparator's input. The
-windowed means agree within 0.02% FS at CI_TIGHT_AGREE of the nine corners
-and crossings and differ by CI_TIGHT_WORST at most, more than thirty times inside the row's
+windowed means agree within 0.02% FS at five of the nine corners
+and crossings and differ by 0.032% FS at most, more than thirty times inside the row's
 2% FS (table and the reason for the spread in `doc/crossings.rst`).
 
-CPU_TABLE
+CPU time, from the run folders of run G6 (the whole CI on a clean clone of
+commit bcee1d6, 185.3 CPU-minutes by `/usr/bin/time`, 32.0 minutes on eight
+cores, every bench beside seven others):
+
+| Bench | Runs in CI | CPU-s a run (wall of its folder) |
+|---|---|---|
+| loop_dc | 15 | 313 to 362 |
+| agreement | 5 | about 410 |
+| model | 5, and 5 under the Cs1 fault | about 150 |
+| ota_swing | 40 | about 36 (reltol 1e-3, the settings kept) |
+| ota_ac | 5, 5 in the ota configuration, 8 under its fault | 52 to 70 |
+| comparator | 5 | about 81 |
+| noise, startup, settling, clock_generator | 5, 5, 2, 5 | 44, 40, 51, 11 |
+
+The whole CI still exceeds the 160 CPU-minutes set for it, and the figure
+stands in `signoff/pending` as cpu_budget.
 
 ## Documents
 
