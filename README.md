@@ -28,7 +28,7 @@ predicts the SNDR at each corner from block simulations at that corner, and
 
 ## Results
 
-The figures below come from run G5, the whole CI on a clean clone. The OTA
+The figures below come from run G5, the whole CI on a clean clone; run G6 (README, Runs) met the same rows with sndr 79.52 to 83.60 dB, phase margins of 53.48 deg (differential) and 71.32 deg (common mode) over every network, settling 0.00076 %, hysteresis 0.0031 to 0.0032 mV and ota_gain_mismatch 65.62 dB. The OTA
 rows are judged on the extracted OTA (signoff's table words every row "on
 the schematic" in this configuration, where only the OTA has a layout), the
 others on transistors with the extracted OTA in both integrators, and the
@@ -74,6 +74,7 @@ Runs:
 | G3 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 70b7f75 (the shared comparator fixture and the model's shared window), with the shared folder beside it, an empty HOME and CI=true: pytest 165 passed, the same two verdicts and the same figures in every row; exit 0, 31.8 minutes of wall time and 222.0 CPU-minutes (13,254 s user and 68 s system), alone on the machine; the longest bench was loop_dc at ff_cold, xin = 0, about 719 s from the first to the last file of its run folder | this machine, 2026-12-24, 8 cores |
 | G4 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 2540b90 (the model and agreement benches and the Cs1 fault), with the shared folder beside it, an empty HOME and CI=true, alone on the machine: pytest 223 passed; `SIGNOFF PASS ota: 6 passed`; `signoff run signoff/vesdm2.toml` met all 14 rows (spec 14 of 14) but ended `SIGNOFF FAIL vesdm2`, because the Cs1 fault made the model bench stop at ss_hot and ff_hot instead of printing a figure there (design notes, The Cs1 slip at the hot corners); exit 1, 45.7 minutes of wall time and 296.3 CPU-minutes (17,677 s user and 103 s system) | this machine, 2026-12-24, 8 cores |
 | G5 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 3366915 (the datasheet, and the model bench without margins and with a short walk's reach), with the shared folder beside it, an empty HOME and CI=true, alone on the machine: pytest 224 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every row's figure equal to G4's (values.csv compared) and the Cs1 fault caught at every corner (-16.39 dB); exit 0, 46.8 minutes of wall time and 309.5 CPU-minutes (18,462 s user and 108 s system) | this machine, 2026-12-24, 8 cores |
+| G6 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit bcee1d6 (loop deck at chgtol 1e-13, the gap networks with the first integrator's 0.2 pF load, wire loads, the noise shares, the threshold check, the swing walk at chgtol 3e-13): pytest 263 passed; `SIGNOFF PASS ota: 6 passed`; vesdm2 spec 14 of 14 met but `SIGNOFF FAIL vesdm2`, because under the Cs1 fault the model bench stopped at tt and ff_hot (the swing walk no longer reached zero output); exit 1, 32.0 minutes and 185.3 CPU-minutes. The swing walk was then put back to its former settings (commit after bcee1d6), and `signoff run signoff/vesdm2.toml --only faults` on a clean clone caught the fault (PASS faults 1 of 1); the whole CI was not rerun on the final commit | this machine, 2026-12-24, 8 cores |
 | K | `make crossings CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | MM | `make mismatch CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | B | the loop deck of commit f18cb25 in plain ngspice at the five corners, xin = 0.5, eight runs at once | the same machine |
