@@ -1,8 +1,8 @@
 """SNDR of the loop model at one corner, from block simulations at that corner.
 
 The block figures come from the block benches' own code, and the comparator
-bench runs on a shorter ramp of the same slope to keep the bench near 150
-CPU-s, because a fault on the sndr row reruns it at every corner.
+bench runs on its ramp narrowed to +-0.4 mV over 8 us to keep the bench near
+150 CPU-s, because a fault on the sndr row reruns it at every corner.
 """
 
 import os
@@ -28,7 +28,7 @@ from model.parameters import ModelError, Parameters  # noqa: E402
 SEED = 1
 RUNS = 4
 
-# 0.1 mV a clock, as in the comparator bench, over +-0.4 mV
+# the comparator bench's ramp narrowed to +-0.4 mV over 8 us, with +-0.010 mV of it in 5 uV steps
 RAMP = {"span=3m": "span=0.4m", "ramp_time=60u": "ramp_time=8u"}
 CAP_CORNERS = {"nom": "typ", "high": "high", "low": "low"}
 
