@@ -28,7 +28,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
-CLOCKS = 40
+# the held levels are read in the last clock of 32: the OTA input common modes, which charge
+# alone sets, come within 0.5 mV of their level at 40 clocks by clock 30 at ss_hot, the slowest
+# corner (design notes, Cheaper block benches)
+CLOCKS = 32
 OP_LIMIT_MV = 5.0
 INTEGRATORS = {
     "first": ("xint1", "first_integrator", "y1p", "y1n"),

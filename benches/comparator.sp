@@ -1,11 +1,12 @@
 comparator decision time, offset and hysteresis at 1 MHz
 
 .param common=0.9 span=3m step=1m
-.param ramp_start=10.2u ramp_time=60u
+.param ramp_start=10.2u ramp_time=30u
 
 * each ramp crosses +-window in steps of fine a clock and the rest of its span in steps of
-* coarse, so trip points near zero are read to 5 uV and the ramp keeps ramp_time
-.param fine=5u coarse=0.2m
+* coarse, so trip points near zero are read to 5 uV and the ramp keeps ramp_time. over 30 us
+* with 0.5 mV coarse steps the window is +-45 uV (design notes, Cheaper block benches)
+.param fine=5u coarse=0.5m
 .param window='(ramp_time/1u - 2*span/coarse)/(2/fine - 2/coarse)'
 .param outer='(span - window)/coarse*1u'
 

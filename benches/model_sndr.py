@@ -28,8 +28,8 @@ from model.parameters import ModelError, Parameters  # noqa: E402
 SEED = 1
 RUNS = 4
 
-# the comparator bench's ramp narrowed to +-0.4 mV over 8 us, with +-0.010 mV of it in 5 uV steps
-RAMP = {"span=3m": "span=0.4m", "ramp_time=60u": "ramp_time=8u"}
+# the comparator bench's ramp narrowed to +-0.4 mV over 8 us, with +-0.016 mV of it in 5 uV steps
+RAMP = {"span=3m": "span=0.4m", "ramp_time=30u": "ramp_time=8u"}
 CAP_CORNERS = {"nom": "typ", "high": "high", "low": "low"}
 
 

@@ -25,7 +25,9 @@ INNER = 0.62
 STEP = 0.5
 LONG = 10
 END = 10e-9
-OPTIONS = ".options method=gear reltol=1e-4 vntol=1e-8 klu\n"
+# chgtol 1e-13 read the worst step within 1.2% of chgtol 1e-14 at tt and ss_hot, at 63% of
+# the cpu (design notes, Cheaper block benches)
+OPTIONS = ".options method=gear reltol=1e-4 vntol=1e-8 klu chgtol=1e-13\n"
 
 # step names and their clocks in the sequence
 STEPS = {"outward_up": SETTLE + 1, "inward_down": SETTLE + 2,

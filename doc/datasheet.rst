@@ -1208,8 +1208,10 @@ Swing at 1.6 V
 The ota_swing testbench measures the first OTA in its clocked integrator.
 After the CMFB settles with y1 near 0, three large steps (u = 1 FS against
 v = -1) take the output to about +1.2 V differential, past the usable swing.
-It then walks down in 45 mV steps (u = 0.775 FS against v = +1) to about
--1.4 V, and the OTA's differential input is read at the end of every phi2.
+It then walks down to about -1.4 V, in 45 mV steps (u = 0.775 FS against
+v = +1) beyond +-0.65 V, where the swing is found, and in 90 mV steps
+(u = 0.55 FS) between, and the OTA's differential input is read at the end of
+every phi2.
 The gain (ota_gain_mismatch) is 1 V over the input change between +-0.5 V of
 output. The incremental gain at each sample comes from a straight
 line through it and its neighbours, and swing_v is the smaller of the two

@@ -298,6 +298,76 @@ Loop run at chgtol 1e-13
    runs. The windowed means against the tight runs of doc/crossings.rst are
    in Loop settings against a tight run there.
 
+Loop run: three more attempts
+   Plain ngspice runs of the loop deck at tt, xin = 0.5, 256 clocks, on the
+   circuit of commit cf73f5b with signoff's start-up file, three to five runs
+   at once beside other work (run Q2). The kept deck read error_pct
+   0.0158% FS there, as in signoff's own run, with 99,439 points, 458,260
+   Newton iterations (4.6 a point) and 328 CPU-s.
+
+   ======================================== ========= ========== ===== ==========================
+   Settings (gear, KLU, bypass, 20 ns       Points    Iterations CPU-s Result
+   ceiling, chgtol 1e-13)
+   ======================================== ========= ========== ===== ==========================
+   reltol 1e-4, breakpoints every 100 ps    99,439    458,260    328   kept
+   (the deck)
+   reltol 3e-4, breakpoints every 25 ps     131,481   464,032    337   rejected: clock 63 decided
+   over the same window                                                 low at +110.7 mV
+   reltol 1e-4, abstol 1e-10                99,613    451,974    288   not kept: 1.4% fewer
+                                                                        iterations, the same
+                                                                        points
+   reltol 1e-4, abstol 1e-10, vntol 1e-5    99,663    444,879    304   not kept: 3% fewer
+                                                                        iterations, and the
+                                                                        windowed mean moved by
+                                                                        0.016% FS
+   ======================================== ========= ========== ===== ==========================
+
+   Breakpoints four times as dense were meant to hold the latch's steps
+   near its regeneration time constant while reltol 3e-4 let the rest of
+   the clock take longer steps. They added points instead, and a decision
+   of 111 mV still went the wrong way, so the loosened tolerance acts
+   outside the window as well. The CPU-s column moves by 10% with the load
+   beside a run, so only the counts compare. The deck is kept as it is.
+
+Cheaper block benches
+   The block benches that the model, agreement and fault runs repeat were
+   made cheaper, each against the same bench before it at the five corners
+   (run Q0 against Q1, ``signoff sim`` with eight or fewer runs at once).
+
+   - The held decks' clocked run (ota_ac, noise, model, agreement) takes
+     its levels in the last clock of 32 rather than 40. The OTA input
+     common modes, which charge alone sets, settle slowest: at ss_hot they
+     come within 0.5 mV of their level at clock 40 by clock 30 (0.4999 and
+     0.5214 V at clock 38), while at clock 20 they were still 10 and 23 mV
+     short, and 20 clocks moved the second OTA's gain by 0.15 dB and left
+     the Cs1 fault's noise fit without a white floor at ss_hot and
+     ff_hot. At 32 clocks every gain moved by at most 0.06 dB, every
+     margin by at most 0.01 deg, and the Cs1 fault read -16.39 dB at all
+     five corners (run Q3).
+   - The swing walk runs at chgtol 1e-13 (the logic edges of the clock
+     generator took most of its points) and walks in 45 mV steps beyond
+     +-0.65 V, where the swing is found, and in 90 mV steps between, where
+     the gain over +-0.5 V is read: 59 clocks against 75. Over the 40
+     samples at ss_cold the gain moved by at most 0.008 dB (65.621 to
+     67.195 dB), swing_v by at most 0.6 mV (0.809 to 0.897 V) and the
+     offset by 0.2 uV, and the 40 samples took 733 CPU-s against 1770, each
+     set beside other runs. A
+     walk in 90 mV steps throughout cost 600 CPU-s but read swing_v 41 mV
+     low, because the chord over a step near the swing edge is set by its
+     low-gain end, and was not kept.
+   - The settling runs use chgtol 1e-13: at tt and ss_hot the worst step's
+     error moved by 1.2% of itself (2.667e-4 to 2.699e-4 % and 5.24e-4 to
+     5.30e-4 %), at 63% of the CPU.
+   - The comparator bench's ramp takes 30 us each way with 0.5 mV coarse
+     steps, against 60 us with 0.2 mV, so the 5 uV steps cover +-45 uV
+     rather than +-77 uV; the model's short ramp then covers +-16 uV in
+     them. At the five corners the trip points sit within +-1.6 uV, and
+     hysteresis and offset read as before to 0.1 nV.
+
+   Over the five corners the model's sndr moved by at most 0.07 dB
+   (83.536 to 83.469 dB at ss_cold, 79.587 to 79.545 dB at ff_hot), with
+   every other printed block figure as listed above.
+
 OTA noise and margin
 --------------------
 

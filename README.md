@@ -262,12 +262,16 @@ reltol 3e-4) took decisions of up to 100 mV the wrong way. The settings
 tried, their points a clock, CPU time and wrong decisions are in
 `doc/design_notes.rst` (Decisions against the comparator input, SR latch
 flipping in a quiet step, Cost of the loop run, Loop run at chgtol 1e-13).
-The held decks' clocked run and the swing run also use bypass. The clock
+The held decks' clocked run (32 clocks) and the swing run also use
+bypass, and the swing and settling runs chgtol 1e-13, which reads their
+figures as the runs before did (`doc/design_notes.rst`, Cheaper block
+benches). The clock
 generator bench runs at reltol 1e-4 with a 1 ns ceiling, which reads every
 delay within 0.01 ns of a run at reltol 1e-5 and a 0.05 ns ceiling in an
 eighth of the time of its former 0.1 ns ceiling. The comparator benches set
-gear with reltol 1e-4 and chgtol 1e-15, and the other block benches keep the
-project's reltol of 1e-3.
+gear with reltol 1e-4 and chgtol 1e-15, with the comparator bench's ramp in
+5 uV steps over +-45 uV, and the other block benches keep the project's
+reltol of 1e-3.
 
 Against a tight run (chgtol 1e-16, 2 ns ceiling, no bypass) at xin = 0.5
 every decision of every run agreed with its comparator's input. The
