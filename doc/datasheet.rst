@@ -1143,11 +1143,22 @@ Matching
      - mean 0.03 mV, standard deviation 11.17 mV, -31.0 mV (sample 21) to
        +19.0 mV (sample 3)
      - MM
-   * - first integrator settling error
+   * - first integrator settling error, inward steps alone
      - ss_cold
      - 5
      - 0.00026 to 0.00169 %
      - MM
+   * - first integrator settling error, inward and outward steps
+     - ss_cold
+     - 5
+     - 0.00047 to 0.0019 %, the largest in sample 2
+     - MM2
+   * - loop offset: windowed mean at xin = 0 (loop_offset)
+     - ss_cold
+     - 8
+     - mean +0.11 % FS, standard deviation 0.75 % FS, -1.343 % FS
+       (sample 7) to +1.201 % FS (sample 3)
+     - MM2
    * - first integrator settling error
      - each crossing
      - 5
@@ -1158,8 +1169,13 @@ The samples are fixed-seed draws of the kit's mismatch models, and the swing
 of the OTA samples is given under Swing at 1.6 V. The first OTA's offset is
 the differential input at zero output in its clocked integrator. The model
 takes it as an offset of the input, where the widest sample, 5.29 mV, is
-1.3% FS. No loop run was made with mismatch samples, and the dc_mean rows
-hold for nominal devices only. The comparator's offset appears at y2, where both
+1.3% FS. The loop itself ran at ss_cold, xin = 0, in 8 samples (run MM2,
+``make mismatch``): the windowed means lie between -1.343 and +1.201 % FS
+(+0.300, +0.158, +1.201, +0.585, +0.269, -0.506, -1.343 and +0.221 % FS in
+samples 1 to 8), a standard deviation of 0.75 % FS against the 0.55 % FS that
+the first OTA's 2.20 mV gives alone. Every decision agreed with its
+comparator's input against one threshold per sample, and those thresholds
+span -14.3 to +13.4 mV. The dc_mean rows are judged on nominal devices. The comparator's offset appears at y2, where both
 integrators shape it, and no row judges it. Its testbench ramps the input over
 +-40 mV at 2 mV a clock, and the up and down trip points of every sample lie
 within 3.3 mV of each other.

@@ -56,7 +56,7 @@ model with its parameters simulated at each corner.
 
 Every transistor row also held at the four crossings of the ranges (run K,
 in `doc/crossings.rst`, where the model was not run). The matching figures
-come from runs G5 and MM:
+come from runs G5, MM and MM2:
 
 | Figure | Samples | Mean | Standard deviation | Range | Run |
 |---|---|---|---|---|---|
@@ -64,6 +64,8 @@ come from runs G5 and MM:
 | first OTA swing_v, ss_cold | 40 | | | 0.779 to 0.897 V | G5 |
 | comparator input offset, tt | 40 | 0.03 mV | 11.17 mV | -31.0 to +19.0 mV | MM |
 | first-integrator settling error, ss_cold | 5 | | | 0.00026 to 0.00169 % | MM |
+| first-integrator settling error with the outward steps, ss_cold | 5 | | | 0.00047 to 0.0019 % | MM2 |
+| loop offset (windowed mean at xin = 0), ss_cold | 8 | +0.11 % FS | 0.75 % FS | -1.343 to +1.201 % FS | MM2 |
 
 Runs:
 
@@ -81,6 +83,7 @@ Runs:
 | Q2 | the loop deck of commit cf73f5b at tt, xin = 0.5, in plain ngspice with signoff's start-up file and `rusage`, with the settings of the table in `doc/design_notes.rst` (Loop run: three more attempts), three to five runs at once | the same machine |
 | Q3 | `signoff sim signoff/vesdm2.toml model` at the five corners on a copy of commit ce7033b with `tests/faults/cs1_unit.patch` applied (the Cs1 fault), and on a draft with 20 clocks in the held decks' clocked run | the same machine |
 | MM | `make mismatch CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
+| MM2 | `make mismatch CORES=8` on commit 13329d5 (comparator_offset over 40 samples at tt, settling over 5 and loop_offset over 8 at ss_cold): comparator offset -31.0 to +19.0 mV (standard deviation 11.2 mV), as in MM | this machine, 2026-12-24, 8 cores, alone |
 | B | the loop deck of commit f18cb25 in plain ngspice at the five corners, xin = 0.5, eight runs at once | the same machine |
 | N | the same deck without bypass at ff_hot_low_supply, xin = 0.5 | the same machine |
 | T, T2 | the loop deck at xin = 0.5 in plain ngspice with gear, reltol 1e-4, chgtol 1e-16, no bypass and a 2 ns ceiling: T at tt and ff_cold (2411 and 2633 CPU-s), T2 at the other three corners and the four crossings (1236 to 1480 CPU-s) | the same machine |
