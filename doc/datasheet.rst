@@ -1130,13 +1130,13 @@ Matching
    * - first OTA gain at 1 Vpp (ota_gain_mismatch)
      - ss_cold
      - 40
-     - 65.79 to 67.50 dB, the lowest in sample 23
-     - G5
+     - 65.62 to 67.20 dB, the lowest in sample 28
+     - G8
    * - first OTA input offset
      - ss_cold
      - 40
-     - mean 0.45 mV, standard deviation 2.20 mV, -5.23 to +5.29 mV
-     - G5
+     - mean 0.12 mV, standard deviation 2.38 mV, -5.45 to +4.89 mV
+     - G8
    * - comparator input offset
      - tt
      - 40
@@ -1168,12 +1168,13 @@ Matching
 The samples are fixed-seed draws of the kit's mismatch models, and the swing
 of the OTA samples is given under Swing at 1.6 V. The first OTA's offset is
 the differential input at zero output in its clocked integrator. The model
-takes it as an offset of the input, where the widest sample, 5.29 mV, is
-1.3% FS. The loop itself ran at ss_cold, xin = 0, in 8 samples (run MM2,
+takes it as an offset of the input, where the widest sample, 5.45 mV, is
+1.4% FS (run G8; 5.29 mV in run G5, before the input pairs were netlisted
+with the eight fingers that are drawn). The loop itself ran at ss_cold, xin = 0, in 8 samples (run MM2,
 ``make mismatch``): the windowed means lie between -1.343 and +1.201 % FS
 (+0.300, +0.158, +1.201, +0.585, +0.269, -0.506, -1.343 and +0.221 % FS in
-samples 1 to 8), a standard deviation of 0.75 % FS against the 0.55 % FS that
-the first OTA's 2.20 mV gives alone. Every decision agreed with its
+samples 1 to 8), a standard deviation of 0.75 % FS against the 0.60 % FS that
+the first OTA's 2.38 mV (run G8) gives alone. Every decision agreed with its
 comparator's input against one threshold per sample, and those thresholds
 span -14.3 to +13.4 mV. The dc_mean rows are judged on nominal devices. The comparator's offset appears at y2, where both
 integrators shape it, and no row judges it. Its testbench ramps the input over
@@ -1234,10 +1235,10 @@ line through it and its neighbours, and swing_v is the smaller of the two
 output magnitudes at which it first falls below 54 dB, walking outward from
 zero. The testbench fails a run below 0.55 V, the swing that the loop needs.
 
-At ss_cold (1.6 V, -55 C) swing_v spans 0.779 to 0.897 V over the 40 mismatch
-samples of run G5. Without mismatch, the model bench of the same run gave
-0.696 V at ss_hot, the other corner at 1.6 V, 0.856 V at ss_cold, 1.086 V at
-tt and 0.981 V at ff_hot. At ff_cold the gain stays above 54 dB to the end of
+At ss_cold (1.6 V, -55 C) swing_v spans 0.809 to 0.897 V over the 40 mismatch
+samples of run G8. Without mismatch, the model bench of the same run gave
+0.707 V at ss_hot, the other corner at 1.6 V, 0.857 V at ss_cold, 1.086 V at
+tt and 0.984 V at ff_hot. At ff_cold the gain stays above 54 dB to the end of
 the walk (1.23 V), so the swing bench cannot place swing_v there, and the
 model bench takes the walk's end as a lower bound. That corner is not one of
 the mismatch row's, and the mismatch samples ran at ss_cold alone.

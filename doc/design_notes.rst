@@ -298,36 +298,62 @@ Loop run at chgtol 1e-13
    runs. The windowed means against the tight runs of doc/crossings.rst are
    in Loop settings against a tight run there.
 
-Loop run: three more attempts
-   Plain ngspice runs of the loop deck at tt, xin = 0.5, 256 clocks, on the
-   circuit of commit cf73f5b with signoff's start-up file, three to five runs
-   at once beside other work (run Q2). The kept deck read error_pct
-   0.0158% FS there, as in signoff's own run, with 99,439 points, 458,260
-   Newton iterations (4.6 a point) and 328 CPU-s.
+Loop run at reltol 3e-4 and 2e-4
+   Plain ngspice runs of the loop deck at xin = 0.5, 256 clocks, on the
+   circuit of commit cf73f5b with signoff's start-up file, three to eight
+   runs at once beside other work (run Q2), and ``signoff sim`` of a draft
+   deck at the five corners and three inputs and at the four crossings at
+   xin = 0.5 (runs V and VX). The kept deck (reltol 1e-4, breakpoints every
+   100 ps from 0.3 ns before to 1.5 ns after the decision, and from 1 ns
+   before in the 32 start-up clocks) read error_pct 0.0158% FS at tt, as in
+   signoff's own run, with 99,439 points and 458,260 Newton iterations.
 
    ======================================== ========= ========== ===== ==========================
    Settings (gear, KLU, bypass, 20 ns       Points    Iterations CPU-s Result
-   ceiling, chgtol 1e-13)
+   ceiling, chgtol 1e-13), tt unless named
    ======================================== ========= ========== ===== ==========================
-   reltol 1e-4, breakpoints every 100 ps    99,439    458,260    328   kept
-   (the deck)
+   reltol 1e-4, the kept deck               99,439    458,260    328   kept
    reltol 3e-4, breakpoints every 25 ps     131,481   464,032    337   rejected: clock 63 decided
    over the same window                                                 low at +110.7 mV
    reltol 1e-4, abstol 1e-10                99,613    451,974    288   not kept: 1.4% fewer
-                                                                        iterations, the same
-                                                                        points
+                                                                        iterations
    reltol 1e-4, abstol 1e-10, vntol 1e-5    99,663    444,879    304   not kept: 3% fewer
-                                                                        iterations, and the
-                                                                        windowed mean moved by
-                                                                        0.016% FS
+                                                                        iterations
+   reltol 3e-4, window from 1.5 ns before   82,974    352,110    227   rejected: at
+   to 1.5 ns after (draft deck)                                         ff_cold_low_supply clock 2
+                                                                        decided high at -11.5 mV,
+                                                                        and the means lay up to
+                                                                        four steps (0.063% FS, ff_hot)
+                                                                        from the tight runs
+   reltol 2e-4, the same window, ff_cold    90,075    394,266    270   rejected: clock 1 decided
+                                                                        high at -82.2 mV
+   reltol 3e-4, the same window with        101,683   380,507    272   rejected: the means lay
+   50 ps breakpoints from 0.3 ns before,                                0.66% FS from the tight run
+   ff_hot                                                               at ff_cold_low_supply and
+                                                                        eight steps at ff_hot
    ======================================== ========= ========== ===== ==========================
 
-   Breakpoints four times as dense were meant to hold the latch's steps
-   near its regeneration time constant while reltol 3e-4 let the rest of
-   the clock take longer steps. They added points instead, and a decision
-   of 111 mV still went the wrong way, so the loosened tolerance acts
-   outside the window as well. The CPU-s column moves by 10% with the load
-   beside a run, so only the counts compare. The deck is kept as it is.
+   The run at reltol 3e-4 with the dense window went wrong before the
+   window: saving the comparator's nodes around clock 63 showed one step of
+   0.62 ns, from 11.71 to 12.33 ns into the clock, in which p1 rose from 0 to
+   1.3 V and the latch took its decision, 0.5 ns before the first
+   breakpoint. Over the run p1's rise had drifted from 12.69 ns to as early
+   as 11.95 ns, because the solver crossed that edge in long steps, while at
+   reltol 1e-4 it stayed within 12.69 to 12.71 ns after the start-up clocks.
+   A 110 mV decision taken inside one long step is the solver's, not the
+   latch's. A window that opens 1.5 ns before the decision covers p1's own
+   rise, and with it p1 stayed within 12.68 to 12.69 ns at tt, 8.56 to
+   8.62 ns at ff_cold and 18.88 to 19.03 ns at ss_hot after the start-up
+   clocks. That draft deck took 17% fewer points and 23% fewer Newton
+   iterations than the kept one, and its fifteen runs at the corners cost
+   236 CPU-s a run against about 295 in CI. But it decided a start-up clock
+   against an 11.5 mV input at one crossing, which the kept deck did not
+   (run N), and its means lay further from the tight runs: one to four steps
+   at the five corners (0.0158, 0.0158, 0.0316, 0.0474 and 0.0632% FS at tt,
+   ss_cold, ss_hot, ff_cold and ff_hot) against the kept deck's zero to two
+   in run G8. reltol 2e-4 and denser breakpoints did
+   not mend it. The deck stays at reltol 1e-4, and the cost of a loop run
+   stands in signoff/pending as cpu_budget.
 
 Cheaper block benches
    The block benches that the model, agreement and fault runs repeat were

@@ -301,8 +301,15 @@ numbered within this review.
        675 s (loop_dc) and 794 s (agreement), which would not finish within
        CI's time on two cores.
      - serious
-     - The loop deck runs at chgtol 1e-13 with its decision window, 313 to
-       362 CPU-s a run in CI, and the clock bench at reltol 1e-4 with a 1 ns
-       ceiling. CI still took 185.3 CPU-minutes, over the 160 set for it.
-     - The README's CPU table from run G6; cpu_budget in signoff/pending.
+     - The loop deck runs at chgtol 1e-13 with its decision window, 270 to
+       319 CPU-s a run in CI, and the clock bench at reltol 1e-4 with a 1 ns
+       ceiling. The held decks' clocked run takes 32 clocks, the swing walk
+       and the settling runs chgtol 1e-13 and the walk 59 clocks, and the
+       comparator's ramp 30 us. Looser loop settings (reltol 3e-4 or 2e-4
+       with a wider window) decided against the comparator's input and were
+       not kept. CI took 171.6 CPU-minutes in run G8, still over the 160 set
+       for it.
+     - The README's CPU table from run G8; the attempts in the design notes
+       (Loop run at reltol 3e-4 and 2e-4, Cheaper block benches);
+       cpu_budget in signoff/pending.
 

@@ -28,7 +28,8 @@ predicts the SNDR at each corner from block simulations at that corner, and
 
 ## Results
 
-The figures below come from run G5, the whole CI on a clean clone; run G6 (README, Runs) met the same rows with sndr 79.52 to 83.60 dB, phase margins of 53.48 deg (differential) and 71.32 deg (common mode) over every network, settling 0.00076 %, hysteresis 0.0031 to 0.0032 mV and ota_gain_mismatch 65.62 dB. The OTA
+The figures below come from run G8, the whole CI on a clean clone of commit
+d739299 (README, Runs). The OTA
 rows are judged on the extracted OTA (signoff's table words every row "on
 the schematic" in this configuration, where only the OTA has a layout), the
 others on transistors with the extracted OTA in both integrators, and the
@@ -37,31 +38,31 @@ model with its parameters simulated at each corner.
 
 | Row | Limit | Figures | Runs | Status |
 |---|---|---|---|---|
-| dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt (0, 0 and 0.0158 % FS at xin = -0.5, 0 and 0.5) | G5 | met |
-| dc_mean | at most 2 % FS | 0 to 0.0474 % FS over the five corners and three inputs, worst at ff_cold, xin = -0.5 | G5 | met |
-| ota_gain | at least 60 dB | 66.51 dB at ss_hot, 66.51 to 67.28 dB over the corners | G5 | met on the extraction |
-| phase_margin_differential | at least 45 deg | 55.36 deg at ff_hot, 55.36 to 59.29 deg over the corners | G5 | met on the extraction |
-| phase_margin_common_mode | at least 45 deg | 70.17 deg at ff_hot, 70.17 to 75.68 deg over the corners | G5 | met on the extraction |
-| settling | at most 0.1 % | 0.00040 % at ss_hot (0.00032 at ss_cold) | G5 | met on the extraction |
-| ota_gain_mismatch | at least 54 dB | 65.79 dB in sample 23 of 40 at ss_cold (65.79 to 67.50) | G5 | met on the extraction |
-| sndr | at least 74 dB | 79.28 dB at ff_hot, 79.28 to 83.36 dB over the corners | G5 | met on the model |
-| power | at most 450 uW | 186.7 uW at tt, xin = 0 | G5 | met |
-| model_agreement | at most 1 % FS | 0.0474 % FS at tt and ff_cold, 0 to 0.0474 % FS over the corners at xin = 0.5 | G5 | met |
-| startup | at most 32 us | 7.5 us at ff_cold (1.0 to 7.5) | G5 | met |
-| sndr_stretch | at least 80 dB | 79.28 dB at ff_hot, 80.31 dB or more elsewhere | G5 | stretch, missed at ff_hot |
-| input_noise | at most 60 nV/rtHz | 125.9 nV/rtHz at ff_hot (85.5 to 125.9) | G5 | stretch, missed |
-| clock_delay | 2 to 10 ns | 2.98 (ff_cold) to 6.72 ns (ss_hot) | G5 | met at every corner |
-| clock_nonoverlap | 3 to 20 ns | 5.09 (ff_cold) to 11.32 ns (ss_hot) | G5 | met at every corner |
-| comparator_hysteresis | at most 5 mV | 0.062 to 0.064 mV | G5 | met at every corner |
+| dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt (0.0158 % FS at each of xin = -0.5, 0 and 0.5) | G8 | met |
+| dc_mean | at most 2 % FS | 0 to 0.0316 % FS over the five corners and three inputs, worst at ss_hot and ff_cold, xin = 0.5, and ff_hot, xin = -0.5 | G8 | met |
+| ota_gain | at least 60 dB | 66.35 dB at ss_hot, 66.35 to 67.28 dB over the corners | G8 | met on the extraction |
+| phase_margin_differential | at least 45 deg | 53.48 deg at ff_hot (the first OTA in the gap), 53.48 to 56.76 deg over the corners, every network | G8 | met on the extraction |
+| phase_margin_common_mode | at least 45 deg | 71.31 deg at ss_hot, 71.31 to 76.16 deg over the corners, every network | G8 | met on the extraction |
+| settling | at most 0.1 % | 0.00077 % at ss_cold (0.00073 at ss_hot), the worst of two inward and two outward steps | G8 | met on the extraction |
+| ota_gain_mismatch | at least 54 dB | 65.62 dB in sample 28 of 40 at ss_cold (65.62 to 67.20) | G8 | met on the extraction |
+| sndr | at least 74 dB | 79.55 dB at ff_hot, 79.55 to 83.47 dB over the corners | G8 | met on the model |
+| power | at most 450 uW | 186.7 uW at tt, xin = 0 | G8 | met |
+| model_agreement | at most 1 % FS | 0.0632 % FS at ff_cold, 0.0158 to 0.0632 % FS over the corners at xin = 0.5 | G8 | met |
+| startup | at most 32 us | 7.5 us at ff_cold (1.0 to 7.5) | G8 | met |
+| sndr_stretch | at least 80 dB | 79.55 dB at ff_hot, 80.46 dB or more elsewhere | G8 | stretch, missed at ff_hot |
+| input_noise | at most 60 nV/rtHz | 125.9 nV/rtHz at ff_hot (85.5 to 125.9) | G8 | stretch, missed |
+| clock_delay | 2 to 10 ns | 3.01 (ff_cold) to 6.72 ns (ss_hot) | G8 | met at every corner |
+| clock_nonoverlap | 3 to 20 ns | 5.08 (ff_cold) to 11.31 ns (ss_hot) | G8 | met at every corner |
+| comparator_hysteresis | at most 5 mV | 0.0031 to 0.0032 mV, read in 5 uV steps, so an upper bound | G8 | met at every corner |
 
 Every transistor row also held at the four crossings of the ranges (run K,
 in `doc/crossings.rst`, where the model was not run). The matching figures
-come from runs G5, MM and MM2:
+come from runs G8, MM and MM2:
 
 | Figure | Samples | Mean | Standard deviation | Range | Run |
 |---|---|---|---|---|---|
-| first OTA input offset, ss_cold | 40 | 0.45 mV | 2.20 mV | -5.23 to +5.29 mV | G5 |
-| first OTA swing_v, ss_cold | 40 | | | 0.779 to 0.897 V | G5 |
+| first OTA input offset, ss_cold | 40 | 0.12 mV | 2.38 mV | -5.45 to +4.89 mV | G8 |
+| first OTA swing_v, ss_cold | 40 | | | 0.809 to 0.897 V | G8 |
 | comparator input offset, tt | 40 | 0.03 mV | 11.17 mV | -31.0 to +19.0 mV | MM |
 | first-integrator settling error, ss_cold | 5 | | | 0.00026 to 0.00169 % | MM |
 | first-integrator settling error with the outward steps, ss_cold | 5 | | | 0.00047 to 0.0019 % | MM2 |
@@ -77,11 +78,14 @@ Runs:
 | G4 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 2540b90 (the model and agreement benches and the Cs1 fault), with the shared folder beside it, an empty HOME and CI=true, alone on the machine: pytest 223 passed; `SIGNOFF PASS ota: 6 passed`; `signoff run signoff/vesdm2.toml` met all 14 rows (spec 14 of 14) but ended `SIGNOFF FAIL vesdm2`, because the Cs1 fault made the model bench stop at ss_hot and ff_hot instead of printing a figure there (design notes, The Cs1 slip at the hot corners); exit 1, 45.7 minutes of wall time and 296.3 CPU-minutes (17,677 s user and 103 s system) | this machine, 2026-12-24, 8 cores |
 | G5 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 3366915 (the datasheet, and the model bench without margins and with a short walk's reach), with the shared folder beside it, an empty HOME and CI=true, alone on the machine: pytest 224 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every row's figure equal to G4's (values.csv compared) and the Cs1 fault caught at every corner (-16.39 dB); exit 0, 46.8 minutes of wall time and 309.5 CPU-minutes (18,462 s user and 108 s system) | this machine, 2026-12-24, 8 cores |
 | G6 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit bcee1d6 (loop deck at chgtol 1e-13, the gap networks with the first integrator's 0.2 pF load, wire loads, the noise shares, the threshold check, the swing walk at chgtol 3e-13): pytest 263 passed; `SIGNOFF PASS ota: 6 passed`; vesdm2 spec 14 of 14 met but `SIGNOFF FAIL vesdm2`, because under the Cs1 fault the model bench stopped at tt and ff_hot (the swing walk no longer reached zero output); exit 1, 32.0 minutes and 185.3 CPU-minutes. The swing walk was then put back to its former settings (commit after bcee1d6), and `signoff run signoff/vesdm2.toml --only faults` on a clean clone caught the fault (PASS faults 1 of 1); the whole CI was not rerun on the final commit | this machine, 2026-12-24, 8 cores |
+| G8 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit d739299 (the cheaper block benches and the loop's offset over mismatch): pytest 263 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3) and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 14 of 14, the Cs1 fault caught at every corner with -16.39 dB); exit 0, 28.0 minutes of wall time and 171.6 CPU-minutes (10,182 s user and 116 s system) | this machine, 2026-12-24, 8 cores, alone |
 | K | `make crossings CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | Q0 | `signoff sim signoff/vesdm2.toml model ota_ac noise comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8` and `signoff sim signoff/vesdm2.toml ota_swing --corner ss_cold` (40 samples) on commit cf73f5b, the benches before they were made cheaper | this machine, 2026-12-24, 8 cores, beside other runs |
 | Q1 | the same benches and settling on the cheaper benches of commit ce7033b and its drafts, three to eight runs at once, ota_swing under `/usr/bin/time` | the same machine |
 | Q2 | the loop deck of commit cf73f5b at tt, xin = 0.5, in plain ngspice with signoff's start-up file and `rusage`, with the settings of the table in `doc/design_notes.rst` (Loop run: three more attempts), three to five runs at once | the same machine |
 | Q3 | `signoff sim signoff/vesdm2.toml model` at the five corners on a copy of commit ce7033b with `tests/faults/cs1_unit.patch` applied (the Cs1 fault), and on a draft with 20 clocks in the held decks' clocked run | the same machine |
+| V | `signoff sim signoff/vesdm2.toml loop_dc -j 6` on a draft loop deck at reltol 3e-4 with the window from 1.5 ns before the decision, at the five corners and three inputs (3545 CPU-s for the fifteen runs, under `/usr/bin/time`) | the same machine, beside run VX |
+| VX | `signoff sim sweeps/sweeps.toml loop_dc --at xin=0.5` on the same draft at the four crossings, two at a time | the same machine |
 | MM | `make mismatch CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | MM2 | `make mismatch CORES=8` on commit 13329d5 (comparator_offset over 40 samples at tt, settling over 5 and loop_offset over 8 at ss_cold): comparator offset -31.0 to +19.0 mV (standard deviation 11.2 mV), as in MM | this machine, 2026-12-24, 8 cores, alone |
 | B | the loop deck of commit f18cb25 in plain ngspice at the five corners, xin = 0.5, eight runs at once | the same machine |
@@ -268,7 +272,8 @@ resolve the latch in the window. Looser settings (chgtol 3e-13 or 1e-12,
 reltol 3e-4) took decisions of up to 100 mV the wrong way. The settings
 tried, their points a clock, CPU time and wrong decisions are in
 `doc/design_notes.rst` (Decisions against the comparator input, SR latch
-flipping in a quiet step, Cost of the loop run, Loop run at chgtol 1e-13).
+flipping in a quiet step, Cost of the loop run, Loop run at chgtol 1e-13,
+Loop run at reltol 3e-4 and 2e-4).
 The held decks' clocked run (32 clocks) and the swing run also use
 bypass, and the swing and settling runs chgtol 1e-13, which reads their
 figures as the runs before did (`doc/design_notes.rst`, Cheaper block
@@ -286,22 +291,31 @@ windowed means agree within 0.02% FS at five of the nine corners
 and crossings and differ by 0.032% FS at most, more than thirty times inside the row's
 2% FS (table and the reason for the spread in `doc/crossings.rst`).
 
-CPU time, from the run folders of run G6 (the whole CI on a clean clone of
-commit bcee1d6, 185.3 CPU-minutes by `/usr/bin/time`, 32.0 minutes on eight
-cores, every bench beside seven others):
+CPU time, from the run folders of run G8 (the whole CI on a clean clone of
+commit d739299, 171.6 CPU-minutes by `/usr/bin/time`, 28.0 minutes on eight
+cores, every bench beside up to seven others). Each figure is the wall time
+of a run folder from its first to its last file, for a single-threaded
+ngspice, so it stands for that run's CPU time:
 
-| Bench | Runs in CI | CPU-s a run (wall of its folder) |
-|---|---|---|
-| loop_dc | 15 | 313 to 362 |
-| agreement | 5 | about 410 |
-| model | 5, and 5 under the Cs1 fault | about 150 |
-| ota_swing | 40 | about 36 (reltol 1e-3, the settings kept) |
-| ota_ac | 5, 5 in the ota configuration, 8 under its fault | 52 to 70 |
-| comparator | 5 | about 81 |
-| noise, startup, settling, clock_generator | 5, 5, 2, 5 | 44, 40, 51, 11 |
+| Bench | Runs in CI | Seconds a run | Seconds in all |
+|---|---|---|---|
+| loop_dc | 15 | 270 to 319 | 4427 |
+| agreement | 5 | 390 to 434 | 2069 |
+| model | 5, and 5 under the Cs1 fault | 132 to 148, 118 to 149 | 679, 657 |
+| ota_swing | 40 | 13 to 23 | 662 |
+| ota_ac | 5, 5 in the ota configuration, 5 under its fault | 53 to 62, 49 to 58, 45 to 53 | 285, 259, 248 |
+| comparator | 5 | 60 to 82 | 350 |
+| startup | 5 | 47 to 52 | 245 |
+| noise | 5 | 38 to 45 | 208 |
+| settling | 2 | 26 to 30 | 55 |
+| clock_generator | 5 | 10 to 12 | 55 |
 
-The whole CI still exceeds the 160 CPU-minutes set for it, and the figure
-stands in `signoff/pending` as cpu_budget.
+The twenty loop runs (loop_dc and the agreement bench's) take about 100 of
+the 171.6 CPU-minutes, and the held decks' clocked run (32 clocks of the
+whole loop, about 40 s) another 23 over its 35 runs. The whole CI still
+exceeds the 160 CPU-minutes set for it, and the figure stands in
+`signoff/pending` as cpu_budget with the attempts made; at 171.6 CPU-minutes
+it needs about 86 minutes on two cores.
 
 ## Documents
 
