@@ -23,33 +23,40 @@ configuration and adds them with the sampled rows of the matching table.
 Figures
 -------
 
-Run K, every row met at every crossing. The OTA is the merged extraction in
-both integrators, and the clock generator and the comparator are schematics.
+Run K2, every row met at every crossing, on the cells and benches of commit
+d739299: the OTA is the merged extraction in both integrators, with the
+first integrator's 0.2 pF load and the integrators' wire loads, and the
+clock generator and the comparator are schematics. The margins are the
+worst over every network that ota_ac checks; at each crossing the lowest
+differential margin is the first OTA's in the gap and the lowest
+common-mode margin the second OTA's in the gap.
 
 =============================== ================== ================== ============= ===============
 Figure                          ff_hot_low_supply  ff_cold_low_supply ss_hot_low_rc ff_cold_high_rc
 =============================== ================== ================== ============= ===============
-clock td (ns)                   3.73               3.54               3.82          5.26
-clock non-overlap (ns)          6.58               6.18               6.92          8.48
-comparator decision (ns)        0.78               0.93               1.05          0.63
-comparator hysteresis (mV)      0.063              0.062              0.063         0.063
-ota gain (dB)                   65.82              66.46              66.37         67.24
-differential margin (deg)       56.66              58.39              56.85         59.14
-common-mode margin (deg)        70.79              74.92              69.71         75.33
-settling error (%)              0.00033            0.00021            0.00010       0.00032
+clock td (ns)                   3.71               3.58               3.82          5.25
+clock non-overlap (ns)          6.59               6.18               6.92          8.46
+comparator decision (ns)        0.79               0.93               1.06          0.63
+comparator hysteresis (mV)      0.0031             0.0031             0.0031        0.0032
+ota gain (dB)                   65.82              66.46              66.48         67.24
+differential margin (deg)       53.83              55.15              53.06         57.07
+common-mode margin (deg)        71.86              75.59              70.91         75.85
+settling error (%)              0.00071            0.00041            0.00032       0.00072
 start-up (us)                   5.0                7.0                4.0           7.5
-loop error at xin -0.5 (% FS)   0.0158             0.0158             0             0.0316
-loop error at xin 0 (% FS)      0                  0.0158             0.0158        0
-loop error at xin +0.5 (% FS)   0                  0.0158             0.0158        0
-supply power at xin 0 (uW)      184.5              152.5              170.4         202.8
+loop error at xin -0.5 (% FS)   0.0316             0                  0.0158        0
+loop error at xin 0 (% FS)      0.0158             0                  0.0316        0.0158
+loop error at xin +0.5 (% FS)   0.0158             0.0158             0.0158        0
+supply power at xin 0 (uW)      184.5              152.4              170.4         202.8
 =============================== ================== ================== ============= ===============
 
-No loop run took a decision against its comparator's input (loop_dc_post
-fails a run that does). The settling error over five mismatch samples at each
-crossing, which the settling_mismatch row of ``sweeps/sweeps.toml`` added to
-the run, stayed at or below 0.0017% (ff_cold_high_rc, sample 1). Those
-samples belong to ``make mismatch``, and ``make crossings`` now runs
-without samples.
+No loop run took a decision that one threshold per run does not explain
+(loop_dc_post fails a run that does). The settling error is the worst of two
+inward and two outward steps, and the hysteresis is read in 5 uV steps, so
+it is an upper bound. Run K, on commit f18cb25 before the first integrator's
+load, the wire loads, the outward settling steps and the finer comparator
+ramp, gave the same verdicts: margins of 56.66 to 59.14 deg differential and
+69.71 to 75.33 deg common mode on the phi1 network alone, and settling
+errors of 0.00010 to 0.00033% on inward steps.
 
 Loop settings against a tight run
 ---------------------------------
@@ -102,9 +109,38 @@ step at every corner and crossing, and the difference stands in
 on the circuit with the first integrator's load capacitor and the
 integrators' wire loads, whose loop runs judge every decision in CI.
 
+On the present netlists (with the first integrator's load capacitor and
+the wire loads) the kept deck of ``benches/loop_dc.sp`` reads, against the
+tight runs of T3:
+
+================== ============ ============ ============== ==========
+Corner             Kept deck    Tight (T3)   Difference     Runs
+                                             (% FS)
+================== ============ ============ ============== ==========
+tt                 0.500158     0.499842     0.0316         G8, T3
+ss_cold            0.500158     0.5          0.0158         G8, T3
+ss_hot             0.499684     0.499684     0              G8, T3
+ff_cold            0.500316     0.5          0.0316         G8, T3
+ff_hot             0.5          0.499684     0.0316         G8, T3
+ff_hot_low_supply  0.49984      0.499684     0.0158         K2, T3
+ff_cold_low_supply 0.49984      0.499842     0              K2, T3
+ss_hot_low_rc      0.49984      0.499684     0.0158         K2, T3
+ff_cold_high_rc    0.5          0.5          0              K2, T3
+================== ============ ============ ============== ==========
+
+Six of the nine agree within 0.02% FS, and tt, ff_cold and ff_hot differ by
+two steps (0.0316% FS). A draft deck at reltol 3e-4 with a wider window (runs V
+and VX) lay one to four steps away at the five corners and decided a
+start-up clock at ff_cold_low_supply against an 11.5 mV input (design
+notes, Loop run at reltol 3e-4 and 2e-4), and was not kept.
+
 Runs
 ----
 
+K2
+   ``make crossings CORES=8`` on the cells and benches of commit d739299
+   (commit 6fb1e38 changed documents alone), 2026-12-24, on this machine's
+   eight cores beside one ``make loop``.
 K
    ``make crossings CORES=8`` on commit f18cb25: 1374 s of wall time and
    10,053 CPU-s of user time (``/usr/bin/time``) on this machine's eight

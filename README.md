@@ -55,7 +55,7 @@ model with its parameters simulated at each corner.
 | clock_nonoverlap | 3 to 20 ns | 5.08 (ff_cold) to 11.31 ns (ss_hot) | G8 | met at every corner |
 | comparator_hysteresis | at most 5 mV | 0.0031 to 0.0032 mV, read in 5 uV steps, so an upper bound | G8 | met at every corner |
 
-Every transistor row also held at the four crossings of the ranges (run K,
+Every transistor row also held at the four crossings of the ranges (run K2,
 in `doc/crossings.rst`, where the model was not run). The matching figures
 come from runs G8, MM and MM2:
 
@@ -79,6 +79,7 @@ Runs:
 | G5 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 3366915 (the datasheet, and the model bench without margins and with a short walk's reach), with the shared folder beside it, an empty HOME and CI=true, alone on the machine: pytest 224 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every row's figure equal to G4's (values.csv compared) and the Cs1 fault caught at every corner (-16.39 dB); exit 0, 46.8 minutes of wall time and 309.5 CPU-minutes (18,462 s user and 108 s system) | this machine, 2026-12-24, 8 cores |
 | G6 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit bcee1d6 (loop deck at chgtol 1e-13, the gap networks with the first integrator's 0.2 pF load, wire loads, the noise shares, the threshold check, the swing walk at chgtol 3e-13): pytest 263 passed; `SIGNOFF PASS ota: 6 passed`; vesdm2 spec 14 of 14 met but `SIGNOFF FAIL vesdm2`, because under the Cs1 fault the model bench stopped at tt and ff_hot (the swing walk no longer reached zero output); exit 1, 32.0 minutes and 185.3 CPU-minutes. The swing walk was then put back to its former settings (commit after bcee1d6), and `signoff run signoff/vesdm2.toml --only faults` on a clean clone caught the fault (PASS faults 1 of 1); the whole CI was not rerun on the final commit | this machine, 2026-12-24, 8 cores |
 | G8 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit d739299 (the cheaper block benches and the loop's offset over mismatch): pytest 263 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3) and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 14 of 14, the Cs1 fault caught at every corner with -16.39 dB); exit 0, 28.0 minutes of wall time and 171.6 CPU-minutes (10,182 s user and 116 s system) | this machine, 2026-12-24, 8 cores, alone |
+| K2 | `make crossings CORES=8` on the cells and benches of commit d739299 (doc/crossings.rst) | this machine, 2026-12-24, 8 cores, beside one `make loop` |
 | K | `make crossings CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | Q0 | `signoff sim signoff/vesdm2.toml model ota_ac noise comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8` and `signoff sim signoff/vesdm2.toml ota_swing --corner ss_cold` (40 samples) on commit cf73f5b, the benches before they were made cheaper | this machine, 2026-12-24, 8 cores, beside other runs |
 | Q1 | the same benches and settling on the cheaper benches of commit ce7033b and its drafts, three to eight runs at once, ota_swing under `/usr/bin/time` | the same machine |
@@ -106,8 +107,9 @@ is not one of the row's.
 ## Open items
 
 Two figures stay unmet after their recorded attempts: the CPU time of the
-whole CI (cpu_budget) and the loop deck's agreement with a tight run at two
-crossings (loop_settings_tight). Each stands in `signoff/pending` with its
+whole CI (cpu_budget, 171.6 CPU-minutes in run G8 against 160) and the loop
+deck's agreement with a tight run (loop_settings_tight, two steps or
+0.0316% FS at three of the nine corners and crossings against 0.02% FS). Each stands in `signoff/pending` with its
 reason and its best figure, and CI prints that list.
 
 ## Setting up
@@ -287,8 +289,9 @@ reltol of 1e-3.
 
 Against a tight run (chgtol 1e-16, 2 ns ceiling, no bypass) at xin = 0.5
 every decision of every run agreed with its comparator's input. The
-windowed means agree within 0.02% FS at five of the nine corners
-and crossings and differ by 0.032% FS at most, more than thirty times inside the row's
+windowed means of runs G8 and K2 agree with the tight runs T3 within 0.02% FS
+at six of the nine corners and crossings and differ by 0.0316% FS at most,
+more than sixty times inside the row's
 2% FS (table and the reason for the spread in `doc/crossings.rst`).
 
 CPU time, from the run folders of run G8 (the whole CI on a clean clone of
