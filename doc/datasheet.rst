@@ -361,7 +361,7 @@ Every binding row is met at every corner. Of the stretch rows, sndr_stretch
 misses 80 dB at ff_hot alone, and input_noise is missed at every corner. At
 tt the loop errs by 0, 0 and 0.0158 % FS at xin = -0.5, 0 and +0.5. Every row
 also held at the four crossings of the ranges (ff_hot_low_supply,
-ff_cold_low_supply, ss_hot_low_rc and ff_cold_high_rc) in run K, whose
+ff_cold_low_supply, ss_hot_low_rc and ff_cold_high_rc) in runs K and K2, whose
 figures are in Crossings of the operating ranges.
 
 Model
@@ -530,15 +530,15 @@ The modulator draws 186.7 uW at tt and 1.8 V with xin = 0 (run G5), taken as
 vdd times the mean supply current over the last 224 clocks. The figure
 includes the 10 uA bias current, which the testbench draws from the same
 supply.
-At the four crossings it drew 152.5 to 202.8 uW (run K).
+At the four crossings it drew 152.4 to 202.8 uW (run K2).
 
 The IP has no enable or reset. It starts once the supply, the clock and the
 bias current are present. The start-up testbench ramps the supply over 10 us
 with the clock running from the start, and measures the time from 90% of vdd
 until both integrators' output common modes stay within 50 mV of vcm at the
 end of every phase and the bitstream toggles. That took 1.0 to 7.5 us over the
-corners in run G5, the longest at ff_cold, and 4.0 to 7.5 us at the crossings
-(run K). The testbenches discard the first 32 bits, because a start from a
+corners in runs G5 and G8, the longest at ff_cold, and 4.0 to 7.5 us at the
+crossings (runs K and K2). The testbenches discard the first 32 bits, because a start from a
 balanced state can leave the first decisions undecided.
 
 Devices
