@@ -79,6 +79,7 @@ Runs:
 | G5 | `git clone . ../ci-clone && cd ../ci-clone && bash .ci/run` on commit 3366915 (the datasheet, and the model bench without margins and with a short walk's reach), with the shared folder beside it, an empty HOME and CI=true, alone on the machine: pytest 224 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every row's figure equal to G4's (values.csv compared) and the Cs1 fault caught at every corner (-16.39 dB); exit 0, 46.8 minutes of wall time and 309.5 CPU-minutes (18,462 s user and 108 s system) | this machine, 2026-12-24, 8 cores |
 | G6 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit bcee1d6 (loop deck at chgtol 1e-13, the gap networks with the first integrator's 0.2 pF load, wire loads, the noise shares, the threshold check, the swing walk at chgtol 3e-13): pytest 263 passed; `SIGNOFF PASS ota: 6 passed`; vesdm2 spec 14 of 14 met but `SIGNOFF FAIL vesdm2`, because under the Cs1 fault the model bench stopped at tt and ff_hot (the swing walk no longer reached zero output); exit 1, 32.0 minutes and 185.3 CPU-minutes. The swing walk was then put back to its former settings (commit after bcee1d6), and `signoff run signoff/vesdm2.toml --only faults` on a clean clone caught the fault (PASS faults 1 of 1); the whole CI was not rerun on the final commit | this machine, 2026-12-24, 8 cores |
 | G8 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit d739299 (the cheaper block benches and the loop's offset over mismatch): pytest 263 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3) and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 14 of 14, the Cs1 fault caught at every corner with -16.39 dB); exit 0, 28.0 minutes of wall time and 171.6 CPU-minutes (10,182 s user and 116 s system) | this machine, 2026-12-24, 8 cores, alone |
+| G9 | the same procedure as G8 on commit 3742a44 (documents alone changed since d739299): pytest 263 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every row's figure as in G8 (the rows' figures of values.csv compared by reading); exit 0, 27.7 minutes of wall time and 168.7 CPU-minutes (10,006 s user and 114 s system) | this machine, 2026-12-24, 8 cores, alone |
 | K2 | `make crossings CORES=8` on the cells and benches of commit d739299 (doc/crossings.rst) | this machine, 2026-12-24, 8 cores, beside one `make loop` |
 | K | `make crossings CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | Q0 | `signoff sim signoff/vesdm2.toml model ota_ac noise comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8` and `signoff sim signoff/vesdm2.toml ota_swing --corner ss_cold` (40 samples) on commit cf73f5b, the benches before they were made cheaper | this machine, 2026-12-24, 8 cores, beside other runs |
