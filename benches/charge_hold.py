@@ -28,9 +28,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
-# the held levels are read in the last clock of 32: the OTA input common modes, which charge
-# alone sets, come within 0.5 mV of their level at 40 clocks by clock 30 at ss_hot, the slowest
-# corner (design notes, Cheaper block benches)
+# the held levels are read in the last clock of 32: the OTA input and output common modes,
+# which charge alone and the sc cmfb set, lie within 0.4 mV of their level at clock 38 by
+# clock 30 at all five corners (design notes, Cheaper block benches)
 CLOCKS = 32
 OP_LIMIT_MV = 5.0
 INTEGRATORS = {

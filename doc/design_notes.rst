@@ -362,10 +362,11 @@ Cheaper block benches
 
    - The held decks' clocked run (ota_ac, noise, model, agreement) takes
      its levels in the last clock of 32 rather than 40. The OTA input
-     common modes, which charge alone sets, settle slowest: at ss_hot they
-     come within 0.5 mV of their level at clock 40 by clock 30 (0.4999 and
-     0.5214 V at clock 38), while at clock 20 they were still 10 and 23 mV
-     short, and 20 clocks moved the second OTA's gain by 0.15 dB and left
+     common modes, which charge alone sets, settle slowest: at clock 30 the
+     input and output common modes of both OTAs lie within 0.4 mV of their
+     levels at clock 38 at all five corners (0.37 mV at most, the second
+     OTA's input at ff_cold; at ss_hot 0.4999 and 0.5214 V at clock 38),
+     while at ss_hot at clock 20 the inputs were still 10 and 23 mV short, and 20 clocks moved the second OTA's gain by 0.15 dB and left
      the Cs1 fault's noise fit without a white floor at ss_hot and
      ff_hot. At 32 clocks every gain moved by at most 0.06 dB, every
      margin by at most 0.01 deg, and the Cs1 fault read -16.39 dB at all
