@@ -54,6 +54,11 @@ def flicker_noise(flicker_k, count, rng):
     return np.fft.irfft(magnitude * np.exp(1j * phase), n=count)
 
 
+def chop_sequence(count):
+    """c[n] = (-1)^n from n = 0, the sign the choppers give the first OTA at each clock."""
+    return np.where(np.arange(count) % 2, -1.0, 1.0)
+
+
 def sampled_white_v2(params):
     """Variance that one clock samples of the OTA's white noise, in V^2 differential."""
     # the sampled OTA floor aliases by its closed-loop noise bandwidth over fs/2
@@ -61,36 +66,81 @@ def sampled_white_v2(params):
 
 
 def input_noise(params, count, rng):
-    """Noise at the first integrator's input, in FS, one sample per clock."""
+    """Noise at the first integrator's input, in FS, one sample per clock.
+
+    Chopping leaves kT/C and the sampled white floor as they are, since white
+    noise times +-1 is still white, and turns the 1/f part over to fs/2.
+    """
     white_v2 = params.ktc_v2 + sampled_white_v2(params)
     noise = rng.standard_normal(count) * math.sqrt(white_v2) / FS_V
     if params.flicker_k > 0:
-        noise += flicker_noise(params.flicker_k / FS_V ** 2, count, rng)
+        flicker = flicker_noise(params.flicker_k / FS_V ** 2, count, rng)
+        if params.chop:
+            flicker *= chop_sequence(count)
+        noise += flicker
     return noise
+
+
+def first_input(params, u, rng):
+    """The first integrator's input in FS: u with the input noise and the OTA's offset."""
+    noise = input_noise(params, u.size, rng)
+    # ota_swing reads the offset as v(sumn) - v(sump), which subtracts from the input
+    offset = params.ota_offset_mv * 1e-3 / FS_V
+    if params.chop:
+        offset = offset * chop_sequence(u.size)
+    return u + noise - offset
+
+
+def flicker_density(flicker_k, freq_hz, chop):
+    """One-sided density of the 1/f part at each of freq_hz, flicker_k / (fs/2 - f) when chopped.
+
+    It is zero at DC, or at fs/2 when chopped, where flicker_noise leaves its
+    sequence empty.
+    """
+    distance = CLOCK_HZ / 2 - freq_hz if chop else freq_hz
+    density = np.zeros(distance.shape)
+    density[distance > 0] = flicker_k / distance[distance > 0]
+    return density
 
 
 def noise_density(params, freq_hz):
     """One-sided density of the input_noise sequence at freq_hz, in V/rtHz differential.
 
-    The white draws spread their variance evenly up to fs/2, and the 1/f part
-    holds flicker_k / f at every bin, so the density follows from the
-    parameters alone.
+    The sequence is the one simulate() uses in the mode params.chop sets.  The
+    white draws spread their variance evenly up to fs/2.  The 1/f part holds
+    flicker_k / f at every bin, or flicker_k / (fs/2 - f) when chopped, so the
+    density follows from the parameters alone.
     """
     if isinstance(freq_hz, bool) or not isinstance(freq_hz, numbers.Real) \
             or not 0 < freq_hz <= CLOCK_HZ / 2:
         raise ModelError(f"frequency {freq_hz!r} is not within 0 to fs/2")
+    if params.chop and params.flicker_k > 0 and freq_hz == CLOCK_HZ / 2:
+        raise ModelError("the chopped 1/f density has no bound at fs/2")
     white = (params.ktc_v2 + sampled_white_v2(params)) / (CLOCK_HZ / 2)
-    return math.sqrt(white + params.flicker_k / freq_hz)
+    flicker = flicker_density(params.flicker_k, np.array([float(freq_hz)]), params.chop)[0]
+    return math.sqrt(white + flicker)
 
 
-def band_noise(params, points=FFT_POINTS):
+def chop_mode(params, chop):
+    if chop is None:
+        return params.chop
+    if not isinstance(chop, bool):
+        raise ModelError(f"chop = {chop!r} is neither True nor False")
+    return chop
+
+
+def band_noise(params, points=FFT_POINTS, chop=None):
     """Expected in-band power of each part of the input noise in FS^2, as the SNDR counts it.
 
     The parts are the OTA's sampled white noise, its 1/f noise and kT/C.  Each
     bin's power is taken under the periodic Hann window of spectrum(), which
     adds a sixteenth of each neighbour's power to a quarter of the bin's own,
     and is scaled so that a white part gives its density times the bins' width.
+    chop selects the mode, params.chop when None.  Chopped, the 1/f density
+    is flicker_k / (fs/2 - f), which leaves about flicker_k f_band / (fs/2) in
+    the band in place of flicker_k ln(f_band / f_low).
     """
+    chop = chop_mode(params, chop)
     tone, band = tone_bin(points), band_bins(points)
     if not LOW_BINS + SIGNAL_SIDE_BINS <= tone <= band - SIGNAL_SIDE_BINS:
         raise ModelError(f"tone bin {tone} does not fit in the band of {points} points")
@@ -99,10 +149,8 @@ def band_noise(params, points=FFT_POINTS):
     freq = np.arange(band + 2) * step
 
     # one-sided density of each part at every bin up to one past the band
-    flicker = np.zeros(freq.size)
-    flicker[1:] = params.flicker_k / freq[1:]
     densities = {"white": np.full(freq.size, sampled_white_v2(params) / (CLOCK_HZ / 2)),
-                 "flicker": flicker,
+                 "flicker": flicker_density(params.flicker_k, freq, chop),
                  "ktc": np.full(freq.size, params.ktc_v2 / (CLOCK_HZ / 2))}
 
     powers = {}
@@ -112,9 +160,9 @@ def band_noise(params, points=FFT_POINTS):
     return powers
 
 
-def noise_shares(params, points=FFT_POINTS):
-    """{part: percent} of the expected in-band input noise, the parts as in band_noise."""
-    powers = band_noise(params, points)
+def noise_shares(params, points=FFT_POINTS, chop=None):
+    """{part: percent} of the expected in-band input noise, the parts and chop as in band_noise."""
+    powers = band_noise(params, points, chop)
     total = sum(powers.values())
     if not total > 0:
         raise ModelError("the model has no input noise in the band")
@@ -126,8 +174,7 @@ def simulate(params, u, seed=1):
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or u.size == 0 or not np.all(np.isfinite(u)):
         raise ModelError("the input must be a non-empty vector of finite values")
-    noise = input_noise(params, u.size, np.random.default_rng(seed))
-    inputs = (u + noise - params.ota_offset_mv * 1e-3 / FS_V).tolist()
+    inputs = first_input(params, u, np.random.default_rng(seed)).tolist()
 
     # loop coefficients in FS
     pole1, k1 = integrator(params.k1, params.gain_first_db, params.settling_error_pct)

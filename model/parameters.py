@@ -197,7 +197,11 @@ def _figure(figures, name):
 
 @dataclasses.dataclass(frozen=True)
 class Parameters:
-    """Every figure the loop model uses; voltages are differential."""
+    """Every figure the loop model uses; voltages are differential.
+
+    With chop set, the first OTA's offset and 1/f noise reach the loop
+    multiplied by (-1)^n, as the choppers around that OTA toggle every clock.
+    """
 
     k1: float
     k2: float
@@ -212,9 +216,14 @@ class Parameters:
     noise_bandwidth_hz: float
     comparator_offset_mv: float
     hysteresis_mv: float
+    chop: bool
 
     def __post_init__(self):
+        if not isinstance(self.chop, bool):
+            raise ModelError(f"chop = {self.chop!r} is neither True nor False")
         for field in dataclasses.fields(self):
+            if field.name == "chop":
+                continue
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, numbers.Real) or math.isnan(value):
                 raise ModelError(f"{field.name} = {value!r} is not a number")
@@ -235,14 +244,14 @@ class Parameters:
                              "so the OTA's white noise is not undersampled")
 
     @classmethod
-    def ideal(cls, k1=0.5, k2=0.5):
+    def ideal(cls, k1=0.5, k2=0.5, chop=True):
         return cls(k1=k1, k2=k2, ktc_v2=0.0, gain_first_db=math.inf, gain_second_db=math.inf,
                    settling_error_pct=0.0, swing_v=math.inf, ota_offset_mv=0.0, white_nv=0.0,
                    flicker_k=0.0, noise_bandwidth_hz=CLOCK_HZ / 2, comparator_offset_mv=0.0,
-                   hysteresis_mv=0.0)
+                   hysteresis_mv=0.0, chop=chop)
 
     @classmethod
-    def from_figures(cls, figures, temperature_c, cap_corner="typ", cells=CELLS):
+    def from_figures(cls, figures, temperature_c, cap_corner="typ", cells=CELLS, chop=True):
         """Parameters at one corner from {'bench.name': value} and the integrator netlists.
 
         Each integrator takes the lowest of its OTA's small-signal gain in
@@ -262,4 +271,5 @@ class Parameters:
         values = {field: _figure(figures, name) for field, name in FIGURES.items()}
         for integrator, names in GAIN_FIGURES.items():
             values[f"gain_{integrator}_db"] = min(_figure(figures, name) for name in names)
-        return cls(k1=first.ratio, k2=second.ratio, ktc_v2=first.ktc_v2(temperature_c), **values)
+        return cls(k1=first.ratio, k2=second.ratio, ktc_v2=first.ktc_v2(temperature_c), chop=chop,
+                   **values)

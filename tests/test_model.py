@@ -16,6 +16,7 @@ from model.parameters import (BOLTZMANN, CELLS, CLOCK_HZ, FS_V, GAIN_FIGURES, RE
                               read_capacitors)
 
 IDEAL = Parameters.ideal()
+PLAIN = Parameters.ideal(chop=False)
 SIGNAL_POWER = loop.AMPLITUDE ** 2 / 2
 
 # bench figures under the names the benches print, at typical-corner magnitudes
@@ -139,7 +140,7 @@ def test_white_noise_in_band():
 
 def test_flicker_noise_in_band():
     flicker_k = 4.6e-9
-    noisy = dataclasses.replace(IDEAL, flicker_k=flicker_k)
+    noisy = dataclasses.replace(PLAIN, flicker_k=flicker_k)
 
     step = CLOCK_HZ / loop.FFT_POINTS
     expected = sum(flicker_k / (k * step) * step for k in counted_noise_bins()) / FS_V ** 2
@@ -182,11 +183,27 @@ def test_density_of_white_sequences():
 
 
 def test_density_with_flicker():
-    params = dataclasses.replace(IDEAL, white_nv=20.0, noise_bandwidth_hz=8e6, flicker_k=1e-11)
+    params = dataclasses.replace(PLAIN, white_nv=20.0, noise_bandwidth_hz=8e6, flicker_k=1e-11)
     expected = math.sqrt(6.4e-15 + 1e-14)
     assert loop.noise_density(params, 1e3) == pytest.approx(expected, rel=1e-12, abs=0)
-    flicker_only = dataclasses.replace(IDEAL, flicker_k=1e-11)
+    flicker_only = dataclasses.replace(PLAIN, flicker_k=1e-11)
     assert loop.noise_density(flicker_only, 250.0) == pytest.approx(200e-9, rel=1e-12, abs=0)
+
+    # chopped, 1e-11 at 250 Hz from fs/2
+    chopped = dataclasses.replace(flicker_only, chop=True)
+    assert loop.noise_density(chopped, 5e5 - 250.0) == pytest.approx(200e-9, rel=1e-12, abs=0)
+    with pytest.raises(ModelError, match="no bound"):
+        loop.noise_density(chopped, 5e5)
+
+
+def test_chopped_flicker_sequence_holds_its_density():
+    flicker_k, count = 3e-12, 4096
+    params = dataclasses.replace(IDEAL, flicker_k=flicker_k)
+    sequence = loop.input_noise(params, count, np.random.default_rng(5)) * FS_V
+    freq = np.fft.rfftfreq(count, 1 / CLOCK_HZ)[1:count // 2]
+    periodogram = 2 * np.abs(np.fft.rfft(sequence)[1:count // 2]) ** 2 / (count * CLOCK_HZ)
+    ratio = periodogram * (CLOCK_HZ / 2 - freq) / flicker_k
+    assert ratio == pytest.approx(np.ones(freq.size), rel=1e-9)
 
 
 @pytest.mark.parametrize("freq", [0.0, -1e3, math.nan, math.inf, 5.1e5, True, "1e3", None])
@@ -236,25 +253,55 @@ def test_band_noise_of_white_sequences():
         assert measured / loop.band_noise(params)[part] == pytest.approx(1.0, abs=0.06)
 
 
-def test_band_noise_of_the_flicker_sequence():
-    params = dataclasses.replace(IDEAL, flicker_k=4.6e-12)
-    sequence = loop.input_noise(params, loop.FFT_POINTS, np.random.default_rng(4))
-
-    # the window adds neighbouring bins with their phases, and one record of 1/f noise moves
-    # by about 18% with them. each bin taken alone and added without its phase gives the mean
-    # over random phases, which band_noise must equal
+def phase_free_band_power(sequence):
+    """windowed_band_power with each bin taken alone, the mean over random phases."""
     magnitudes = np.abs(np.fft.rfft(sequence))
-    expected = 0.0
+    power = 0.0
     for index in range(loop.band_bins(loop.FFT_POINTS) + 2):
         single = np.zeros(magnitudes.size, dtype=complex)
         single[index] = magnitudes[index]
-        expected += windowed_band_power(np.fft.irfft(single, n=sequence.size))
+        power += windowed_band_power(np.fft.irfft(single, n=sequence.size))
+    return power
+
+
+def test_band_noise_of_the_flicker_sequence():
+    params = dataclasses.replace(PLAIN, flicker_k=4.6e-12)
+    sequence = loop.input_noise(params, loop.FFT_POINTS, np.random.default_rng(4))
+
+    # the window adds neighbouring bins with their phases, and one record of 1/f noise moves
+    # by about 18% with them, so band_noise must equal the mean over random phases
+    expected = phase_free_band_power(sequence)
     assert loop.band_noise(params)["flicker"] == pytest.approx(expected, rel=1e-9, abs=0)
 
     # the window's leakage from bin 1 adds about 2% to the plain sum of flicker_k / f
     step = CLOCK_HZ / loop.FFT_POINTS
     plain = sum(4.6e-12 / (k * step) * step for k in counted_noise_bins()) / FS_V ** 2
     assert 1.01 < expected / plain < 1.03
+
+
+def test_band_noise_of_the_chopped_flicker_sequence():
+    params = dataclasses.replace(IDEAL, flicker_k=4.6e-12)
+    sequence = loop.input_noise(params, loop.FFT_POINTS, np.random.default_rng(4))
+    expected = phase_free_band_power(sequence)
+    assert loop.band_noise(params)["flicker"] == pytest.approx(expected, rel=1e-9, abs=0)
+    plain = dataclasses.replace(params, chop=False)
+    assert loop.band_noise(plain, chop=True) == loop.band_noise(params)
+
+
+def test_chopping_moves_flicker_out_of_the_band():
+    # bin k's flicker_k / f moves to flicker_k / (fs/2 - f), so the band keeps the sum of
+    # 1 / (N/2 - k) in place of the sum of 1 / k, about f_band / (fs/2) against ln(f_band / f_low)
+    params = dataclasses.replace(IDEAL, flicker_k=4.6e-12)
+    half = loop.FFT_POINTS // 2
+    bins = counted_noise_bins()
+    expected = sum(1 / (half - k) for k in bins) / sum(1 / k for k in bins)
+    assert 10 * math.log10(expected) == pytest.approx(-30.6, abs=0.05)
+
+    # the window's leakage from bin 1 adds 2% to the plain power alone
+    ratio = loop.band_noise(params)["flicker"] / loop.band_noise(params, chop=False)["flicker"]
+    assert ratio / expected == pytest.approx(1.0, abs=0.05)
+    plain = dataclasses.replace(params, chop=False)
+    assert loop.band_noise(params, chop=False) == loop.band_noise(plain)
 
 
 def test_shares_add_up():
@@ -344,6 +391,8 @@ def test_netlist_without_sampling_units(tmp_path):
 
 def test_parameters_from_figures():
     params = Parameters.from_figures(FIGURES, temperature_c=27.0)
+    assert params.chop is True and IDEAL.chop is True
+    assert Parameters.from_figures(FIGURES, temperature_c=27.0, chop=False).chop is False
     assert params.k1 == pytest.approx(0.5) and params.k2 == pytest.approx(0.5)
     assert params.ktc_v2 / (4 * BOLTZMANN * 300.15 / 2e-12) == pytest.approx(1.0, abs=1e-3)
     assert params.gain_first_db == 64.0
@@ -452,8 +501,34 @@ def test_dc_mean_tracks_the_input(xin):
 
 def test_ota_offset_shifts_the_dc_mean():
     # ota_swing reads the offset as v(sumn) - v(sump), which subtracts from the input
-    shifted = dataclasses.replace(IDEAL, ota_offset_mv=4.0)
+    shifted = dataclasses.replace(PLAIN, ota_offset_mv=4.0)
     assert loop.dc_mean(shifted, 0.5) == pytest.approx(0.49, abs=1e-3)
+
+
+@pytest.mark.parametrize("chop, tone_bin, empty_bin", [(True, 2048, 0), (False, 0, 2048)])
+def test_chopped_offset_enters_at_half_the_clock(chop, tone_bin, empty_bin):
+    # 1 mV against 0.4 V FS, subtracted from the input
+    params = dataclasses.replace(IDEAL, ota_offset_mv=1.0, chop=chop)
+    sequence = loop.first_input(params, np.zeros(4096), np.random.default_rng(1))
+    spectrum = np.fft.rfft(sequence) / sequence.size
+    assert spectrum[tone_bin] == pytest.approx(-2.5e-3, rel=1e-12)
+    assert spectrum[empty_bin] == 0
+    assert np.max(np.abs(np.delete(spectrum, tone_bin))) < 1e-15
+
+
+def test_chopped_offset_leaves_the_dc_mean():
+    # the triangular window's alternating sum is exactly zero, so the offset's tone at fs/2
+    # drops out of the mean. what is left is (1 - z^-1)^2 E, of which the window's second
+    # difference keeps four errors, each within 2 while the quantizer input stays within 3
+    weights = loop.measure.window_weights()
+    assert np.sum(weights * loop.chop_sequence(weights.size)) == 0
+    bound = 4 * 2 / weights.sum()
+    assert bound == pytest.approx(6.3e-4, abs=1e-5)
+
+    plain = loop.dc_mean(dataclasses.replace(PLAIN, ota_offset_mv=20.0), 0.0)
+    chopped = loop.dc_mean(dataclasses.replace(IDEAL, ota_offset_mv=20.0), 0.0)
+    assert plain == pytest.approx(-0.05, abs=bound)
+    assert abs(chopped) < bound
 
 
 @pytest.mark.parametrize("runs", [0, 1.5, True])
@@ -467,6 +542,30 @@ def test_dc_mean_rejects_a_bad_input():
         loop.dc_mean(IDEAL, math.nan)
     with pytest.raises(ModelError, match="xin"):
         loop.dc_mean(IDEAL, 1.5)
+
+
+def test_plain_bits_differ_by_the_flicker_alone():
+    params = Parameters.from_figures(FIGURES, temperature_c=27.0, chop=False)
+    u, _ = loop.sine(4096)
+    quiet = dataclasses.replace(params, ota_offset_mv=0.0, flicker_k=0.0)
+    assert np.array_equal(loop.simulate(quiet, u, seed=3),
+                          loop.simulate(dataclasses.replace(quiet, chop=True), u, seed=3))
+    flicker = dataclasses.replace(params, ota_offset_mv=0.0)
+    assert not np.array_equal(loop.simulate(flicker, u, seed=3),
+                              loop.simulate(dataclasses.replace(flicker, chop=True), u, seed=3))
+
+
+@pytest.mark.parametrize("chop", [1, 0, "yes", None, np.True_])
+def test_chop_that_is_not_a_bool(chop):
+    with pytest.raises(ModelError, match="chop"):
+        Parameters.ideal(chop=chop)
+    with pytest.raises(ModelError, match="chop"):
+        Parameters.from_figures(FIGURES, temperature_c=27.0, chop=chop)
+
+
+def test_shares_take_a_bool_mode():
+    with pytest.raises(ModelError, match="chop"):
+        loop.noise_shares(dataclasses.replace(IDEAL, ktc_v2=1e-8), chop=1)
 
 
 def test_same_seed_same_bits():
