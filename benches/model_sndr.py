@@ -5,6 +5,7 @@ bench runs on its ramp narrowed to +-0.4 mV over 8 us to keep the bench near
 150 CPU-s, because a fault on the sndr row reruns it at every corner.
 """
 
+import dataclasses
 import os
 import re
 import sys
@@ -102,10 +103,14 @@ def main():
     sndr = predict_sndr(params, SEED, runs=RUNS)
 
     print(f"sndr_db = {sndr:.3f}")
+    plain = dataclasses.replace(params, chop=False)
+    print(f"sndr_plain_db = {predict_sndr(plain, SEED, runs=RUNS):.3f}")
 
-    # expected in-band shares and the 1 kHz density of the model's input noise, from its parameters
+    # expected in-band shares in both modes, and the 1 kHz density of the model's input noise
     for part, share in noise_shares(params).items():
         print(f"share_{part}_pct = {share:.2f}")
+    for part, share in noise_shares(params, chop=False).items():
+        print(f"share_{part}_plain_pct = {share:.2f}")
     print(f"sequence_1k_nv = {noise_density(params, 1e3) * 1e9:.2f}")
 
     printed = dict(vars(params))
