@@ -33,10 +33,7 @@ import stimulus  # noqa: E402
 # clock 30 at all five corners (design notes, Cheaper block benches)
 CLOCKS = 32
 OP_LIMIT_MV = 5.0
-INTEGRATORS = {
-    "first": ("xint1", "first_integrator", "y1p", "y1n"),
-    "second": ("xint2", "second_integrator", "y2p", "y2n"),
-}
+INTEGRATORS = {"first": ("xint1", "first_integrator"), "second": ("xint2", "second_integrator")}
 # end of each phase within the last whole clock period, phi1 first
 PHASE_END = {"phi1": (CLOCKS - 2) * 1e-6 + 0.49e-6, "phi2": (CLOCKS - 2) * 1e-6 + 0.99e-6}
 SWITCH_CLOCKS = ("p1", "p1d", "p2", "p2d")
@@ -124,23 +121,51 @@ def probe_top(integrator):
     return text
 
 
-def node(integrator, net):
-    """The flattened name of an integrator net, seen from the deck."""
-    instance, _, outp, outn = INTEGRATORS[integrator]
+def level_node(integrator, net):
+    """The flattened name of a net of the integrator level, seen from the deck."""
+    instance, cell = INTEGRATORS[integrator]
+    ports = subckt_ports(Path("cells", f"{cell}.spice").read_text(), cell)
+    if net not in ports:
+        return f"xdut.{instance}.{net}"
+    for line in Path("cells/vesdm2.spice").read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0] == instance:
+            return f"xdut.{tokens[1 + ports.index(net)]}"
+    raise SystemExit(f"no {instance} in vesdm2")
+
+
+def node(integrator, port):
+    """The flattened name of the net on an OTA port."""
     nets, _ = ota_nets(integrator)
-    if net == "outp":
-        return f"xdut.{outp}"
-    if net == "outn":
-        return f"xdut.{outn}"
-    return f"xdut.{instance}.{nets[net]}"
+    return level_node(integrator, nets[port])
+
+
+def integrating_nets(integrator):
+    """{side: (summing net, output net)} of the integrating capacitors."""
+    cell = INTEGRATORS[integrator][1]
+    found = {}
+    for line in Path("cells", f"{cell}.spice").read_text().splitlines():
+        tokens = line.split()
+        for side in ("p", "n"):
+            if tokens and tokens[0].lower() == f"xci{side}1":
+                found[side] = tuple(tokens[1:3])
+    if len(found) != 2:
+        raise SystemExit(f"{cell} has no xcip1 and xcin1")
+    return found
 
 
 def held_capacitors(integrator, cmc=None):
-    """(name, plus node, minus node) of every capacitor held by charge alone."""
+    """(name, plus node, minus node) of every capacitor held by charge alone.
+
+    The integrating capacitors are taken on their own nets, which the first
+    integrator's choppers separate from the OTA's terminals.
+    """
     control = cmc or node(integrator, "cmc")
+    nets = integrating_nets(integrator)
     return [
-        (f"{integrator}_ci_p", node(integrator, "inn"), node(integrator, "outp")),
-        (f"{integrator}_ci_n", node(integrator, "inp"), node(integrator, "outn")),
+        (f"{integrator}_ci_{side}", level_node(integrator, summing), level_node(integrator, output))
+        for side, (summing, output) in nets.items()
+    ] + [
         (f"{integrator}_sense_p", node(integrator, "outp"), control),
         (f"{integrator}_sense_n", node(integrator, "outn"), control),
     ]
@@ -156,7 +181,7 @@ def checked_nodes(integrator):
 
 
 def bench_sources():
-    return ".param xin=0\n" + Path("benches/loop_bench.spice").read_text()
+    return ".param xin=0 chop=1\n" + Path("benches/loop_bench.spice").read_text()
 
 
 def internal_nets(cell):
@@ -380,6 +405,9 @@ def op_error_mv(log, values, integrator):
 LOGIC_NETS = {"bit": "bit", "bitb": "xdut.bitb", "dp": "xdut.dp", "dpb": "xdut.dpb",
               "dn": "xdut.dn", "dnb": "xdut.dnb"}
 LOGIC_NETS.update({name: f"xdut.{name}" for clock in SWITCH_CLOCKS for name in (clock, f"{clock}b")})
+CHOP_PHASES = (("ca", "cb"), ("cda", "cdb"))
+LOGIC_NETS.update({name: f"xdut.{name}" for pair in CHOP_PHASES for phase in pair
+                   for name in (phase, f"{phase}b")})
 RAIL_LIMIT_MV = 50.0
 
 
@@ -395,8 +423,9 @@ def logic_rail_mv(log, state, vdd):
     """Largest distance of a logic net from its rail in a held deck, in mV.
 
     A latch left at its balanced point, a switch clock other than the state's,
-    or a far plate with both or neither DAC switch closed while p2d is high (or
-    either closed while it is low) fails the run.
+    a far plate with both or neither DAC switch closed while p2d is high (or
+    either closed while it is low), or choppers in neither or both of their
+    states fail the run.
     """
     levels = {}
     for name in LOGIC_NETS:
@@ -418,6 +447,10 @@ def logic_rail_mv(log, state, vdd):
                              f"{'high' if high[clock + 'b'] else 'low'} in the held {state} deck")
     if any(high[name] == high[f"{name}b"] for name in ("dp", "dn")):
         raise SystemExit(f"a DAC switch of the held {state} deck is half closed")
+    for straight, crossed in CHOP_PHASES:
+        if (high[straight] == high[f"{straight}b"] or high[crossed] == high[f"{crossed}b"]
+                or high[straight] == high[crossed] or high[straight] != high["ca"]):
+            raise SystemExit(f"the choppers of the held {state} deck are not in exactly one state")
     dac = [high["dp"] and not high["dpb"], high["dn"] and not high["dnb"]]
     if sum(dac) != (1 if "p2d" in closed else 0):
         raise SystemExit(f"{sum(dac)} DAC switches of each far plate are closed in the held {state} deck")

@@ -13,12 +13,18 @@ rmid mid_source mid 100
 
 xclock clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clock_generator
 
-* bit toggles every other period, in the middle of phi1
-vbit bit_source 0 pulse(0 {vdd} 0.75u 1n 1n 999n 2u)
-vbitb bitb_source 0 pulse({vdd} 0 0.75u 1n 1n 999n 2u)
-rbit bit_source q 50
-rbitb bitb_source qb 50
-xdac q qb p2d p2db dp dpb dn dnb vdd 0 dac_control
+* chop divider, chopping, with the eight large choppers of the first integrator
+vchop chop_source 0 {vdd}
+rchop chop_source chop 50
+xchop p2 chop ca cab cb cbb cda cdab cdb cdbb vdd 0 chop_divider
+xchopina0 mid mid ca cab vdd 0 transmission_gate_large
+xchopina1 mid mid ca cab vdd 0 transmission_gate_large
+xchopinb0 mid mid cb cbb vdd 0 transmission_gate_large
+xchopinb1 mid mid cb cbb vdd 0 transmission_gate_large
+xchopouta0 mid mid cda cdab vdd 0 transmission_gate_large
+xchopouta1 mid mid cda cdab vdd 0 transmission_gate_large
+xchopoutb0 mid mid cdb cdbb vdd 0 transmission_gate_large
+xchopoutb1 mid mid cdb cdbb vdd 0 transmission_gate_large
 
 * ground switches of four halves and the cmfb switches of both otas
 xgroundl0 mid mid p1 p1b vdd 0 transmission_gate_large
@@ -64,7 +70,7 @@ xlowl1 mid mid dn dnb vdd 0 transmission_gate_large
 xlows0 mid mid dn dnb vdd 0 transmission_gate_small
 xlows1 mid mid dn dnb vdd 0 transmission_gate_small
 
-.save v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
+.save v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(ca) v(cab) v(cb) v(cbb) v(cda) v(cdab) v(cdb) v(cdbb)
 * reltol 1e-4 with a 1 ns ceiling reads every delay within 0.01 ns of a run at reltol 1e-5 and
 * 0.05 ns, for an eighth of the time that a 0.1 ns ceiling at reltol 1e-3 took
 .option reltol=1e-4
@@ -86,6 +92,18 @@ xlows1 mid mid dn dnb vdd 0 transmission_gate_small
 .meas tran skew_p2d_rise_s trig v(p2d) val='vdd/2' rise=1 td=2.4u targ v(p2db) val='vdd/2' fall=1 td=2.4u
 .meas tran skew_p2d_fall_s trig v(p2d) val='vdd/2' fall=1 td=2.4u targ v(p2db) val='vdd/2' rise=1 td=2.4u
 
+* chop phases, which toggle as phi2 falls at 1.5 and 2.5 us
+.meas tran chop_nonoverlap_ab_s trig v(ca) val='vdd/2' fall=1 td=1.4u targ v(cb) val='vdd/2' rise=1 td=1.4u
+.meas tran chop_nonoverlap_ba_s trig v(cb) val='vdd/2' fall=1 td=1.4u targ v(ca) val='vdd/2' rise=1 td=1.4u
+.meas tran chopd_nonoverlap_ab_s trig v(cda) val='vdd/2' fall=1 td=1.4u targ v(cdb) val='vdd/2' rise=1 td=1.4u
+.meas tran chopd_nonoverlap_ba_s trig v(cdb) val='vdd/2' fall=1 td=1.4u targ v(cda) val='vdd/2' rise=1 td=1.4u
+.meas tran chop_td_a_s trig v(ca) val='vdd/2' fall=1 td=1.4u targ v(cda) val='vdd/2' fall=1 td=1.4u
+.meas tran chop_td_b_s trig v(cb) val='vdd/2' fall=1 td=1.4u targ v(cdb) val='vdd/2' fall=1 td=1.4u
+.meas tran chop_break_a_s trig v(p2) val='vdd/2' fall=1 td=1.4u targ v(ca) val='vdd/2' fall=1 td=1.4u
+.meas tran chop_break_b_s trig v(p2) val='vdd/2' fall=1 td=1.4u targ v(cb) val='vdd/2' fall=1 td=1.4u
+.meas tran chop_settle_a_s trig v(p2) val='vdd/2' fall=1 td=1.4u targ v(cda) val='vdd/2' rise=1 td=1.4u
+.meas tran chop_settle_b_s trig v(p2) val='vdd/2' fall=1 td=1.4u targ v(cdb) val='vdd/2' rise=1 td=1.4u
+
 .meas tran td1_ns param='td1_s*1e9'
 .meas tran td2_ns param='td2_s*1e9'
 .meas tran nonoverlap12_ns param='nonoverlap12_s*1e9'
@@ -93,4 +111,8 @@ xlows1 mid mid dn dnb vdd 0 transmission_gate_small
 .meas tran td_ns param='min(td1_s, td2_s)*1e9'
 .meas tran nonoverlap_ns param='min(nonoverlap12_s, nonoverlap21_s)*1e9'
 .meas tran skew_ns param='max(max(max(max(max(max(max(abs(skew_p1_rise_s), abs(skew_p1_fall_s)), abs(skew_p1d_rise_s)), abs(skew_p1d_fall_s)), abs(skew_p2_rise_s)), abs(skew_p2_fall_s)), abs(skew_p2d_rise_s)), abs(skew_p2d_fall_s))*1e9'
+.meas tran chop_nonoverlap_ns param='min(min(chop_nonoverlap_ab_s, chop_nonoverlap_ba_s), min(chopd_nonoverlap_ab_s, chopd_nonoverlap_ba_s))*1e9'
+.meas tran chop_td_ns param='min(chop_td_a_s, chop_td_b_s)*1e9'
+.meas tran chop_break_ns param='min(chop_break_a_s, chop_break_b_s)*1e9'
+.meas tran chop_settle_ns param='min(chop_settle_a_s, chop_settle_b_s)*1e9'
 .end

@@ -15,6 +15,9 @@ rcmi vcmisrc vcmi 100
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 rclk clksrc clk 50
+.param chop=1
+echopsrc chopsrc 0 supply 0 {chop}
+rchop chopsrc chop 50
 rq qsrc q 50
 rqb qbsrc qb 50
 rinp vinpsrc vinp 10k
@@ -22,8 +25,9 @@ rinn vinnsrc vinn 10k
 
 xclock clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clock_generator
 xbias ibias ib1 ib2 vdd 0 bias
+xchop p2 chop ca cab cb cbb cda cdab cdb cdbb vdd 0 chop_divider
 xdac q qb p2d p2db dp dpb dn dnb vdd 0 dac_control
-xint1 vinp vinn y1p y1n vrefp vrefn vcm vcmi ib1 p1 p1b p1d p1db p2 p2b dp dpb dn dnb vdd 0 first_integrator
+xint1 vinp vinn y1p y1n vrefp vrefn vcm vcmi ib1 p1 p1b p1d p1db p2 p2b dp dpb dn dnb ca cab cb cbb cda cdab cdb cdbb vdd 0 first_integrator
 
 * the second integrator's input switches and sampling capacitors load y1 in phi1;
 * its OTA never touches y1 and is left out

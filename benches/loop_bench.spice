@@ -17,13 +17,15 @@ rcmi vcmisrc vcmi 100
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 rclk clksrc clk 50
+echopsrc chopsrc 0 supply 0 {chop}
+rchop chopsrc chop 50
 
 vinpsrc vinpsrc 0 {0.9 + xin*fs/2}
 rinp vinpsrc vinp 10k
 vinnsrc vinnsrc 0 {0.9 - xin*fs/2}
 rinn vinnsrc vinn 10k
 
-xdut vinp vinn vrefp vrefn vcm vcmi ibias clk bit vdd 0 vesdm2
+xdut vinp vinn vrefp vrefn vcm vcmi ibias clk chop bit vdd 0 vesdm2
 
 * bit load: 20 fF and one kit inverter (sky130_fd_sc_hd__inv_1 devices)
 cbit bit 0 20f

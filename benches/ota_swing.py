@@ -4,8 +4,9 @@ After the CMFB settles at y1 near 0, three large steps take the output to
 about +1.2 V differential, past the OTA's usable swing, and it then walks
 down to about -1.4 V: in 45 mV steps (u = 0.775 FS against v = +1) beyond
 +-0.65 V, where the swing is found, and in 90 mV steps (u = 0.55 FS) between,
-where the gain is read.  The OTA's differential input is read at the end of
-every phi2 of the walk.
+where the gain is read.  The OTA's own differential input and output are
+read at the end of every phi2 of the walk, inside the choppers, where the
+OTA's offset stays put while the choppers swap its terminals every clock.
 """
 
 import os
@@ -40,9 +41,11 @@ def walk(folder):
     body = (".include \"$ROOT/benches/integrator_bench.spice\"\n"
             "vsupply supply 0 {vdd}\n" + text
             + ".options method=gear reltol=1e-3 vntol=1e-8 klu bypass=1 chgtol=1e-13\n"
-            + ".control\nset wr_singlescale\nset wr_vecnames\nsave y1p y1n xint1.sump xint1.sumn\n"
+            + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            + "save xint1.ota_outp xint1.ota_outn xint1.ota_inp xint1.ota_inn\n"
             + f"tran 20n {starts[clocks]:.9g}\n"
-            + "let vout = v(y1p)-v(y1n)\nlet vin = v(xint1.sumn)-v(xint1.sump)\n"
+            + "let vout = v(xint1.ota_outp)-v(xint1.ota_outn)\n"
+            + "let vin = v(xint1.ota_inp)-v(xint1.ota_inn)\n"
             + "wrdata ramp.txt vout vin\n.endc\n")
     stimulus.run(folder, "ramp", body)
     time, (vout, vin) = measure.read_wrdata(Path(folder) / "ramp.txt", ["vout", "vin"])

@@ -1,6 +1,6 @@
 vesdm2 start-up from a supply ramp
 .include "$ROOT/benches/loop_bench.spice"
-.param xin=0
+.param xin=0 chop=1
 vsupply supply 0 pwl(0 0 10u {vdd})
 vclk clksrc 0 pulse({vdd} 0 499.5n 1n 1n 499n 1u)
 

@@ -62,7 +62,7 @@ def sources(decisions, inputs, clocks, long_phase=None):
     return text, starts
 
 
-LEAVES = ("ota", "comparator", "clock_generator", "transmission_gate_large",
+LEAVES = ("ota", "comparator", "clock_generator", "chop_divider", "transmission_gate_large",
           "transmission_gate_small", "dac_control", "bias")
 
 

@@ -1,4 +1,4 @@
-.subckt first_integrator inp inn outp outn vrefp vrefn vcm vcmi ib p1 p1b p1d p1db p2 p2b dp dpb dn dnb vdd vss
+.subckt first_integrator inp inn outp outn vrefp vrefn vcm vcmi ib p1 p1b p1d p1db p2 p2b dp dpb dn dnb ca cab cb cbb cda cdab cdb cdbb vdd vss
 * cs1 2 pF and ci1 4 pF per side, in 0.5 pF units for ratio matching
 * top plates on the summing side, bottom plates on the driven side
 
@@ -64,6 +64,24 @@ cfarn farn vss 34f
 coutp outp vss 68f
 coutn outn vss 68f
 
-* the p half sums into the inverting side of outp
-xota sumn sump outp outn vcm ib cm cm p1 p1b p2 p2b vdd vss ota
+* choppers
+* straight on ca and cda, crossed on cb and cdb. both sit in the loop, so both are large gates: at the 0.5 V summing
+* nodes the lvt nfet alone is about 150 ohm against the pair's 0.55 pF, and at the outputs the
+* worst 1.35 kohm meets about 250 fF of the ota's own output
+xchopinpa sumn ota_inp ca cab vdd vss transmission_gate_large
+xchopinna sump ota_inn ca cab vdd vss transmission_gate_large
+xchopinpb sump ota_inp cb cbb vdd vss transmission_gate_large
+xchopinnb sumn ota_inn cb cbb vdd vss transmission_gate_large
+xchopoutpa ota_outp outp cda cdab vdd vss transmission_gate_large
+xchopoutna ota_outn outn cda cdab vdd vss transmission_gate_large
+xchopoutpb ota_outp outn cdb cdbb vdd vss transmission_gate_large
+xchopoutnb ota_outn outp cdb cdbb vdd vss transmission_gate_large
+* 30 um of met2 between each chopper and the ota
+cota_inp ota_inp vss 4f
+cota_inn ota_inn vss 4f
+cota_outp ota_outp vss 4f
+cota_outn ota_outn vss 4f
+
+* the p half sums into the inverting side of outp in the straight state
+xota ota_inp ota_inn ota_outp ota_outn vcm ib cm cm p1 p1b p2 p2b vdd vss ota
 .ends first_integrator

@@ -121,6 +121,10 @@ def corner_folder(run_folder, bench, corner):
 def read_model_run(path, corner):
     """The Parameters and sndr_db that the model bench printed at one corner."""
     figures = read_figures(path, MODEL_FIELDS + ("sndr_db",))
+    # the bench prints the mode as 1 or 0
+    if figures["chop"] not in (0.0, 1.0):
+        raise PlotError(f"{path}: chop = {figures['chop']} is neither 1 nor 0")
+    figures["chop"] = figures["chop"] == 1.0
     try:
         params = Parameters(**{name: figures[name] for name in MODEL_FIELDS})
     except ModelError as error:

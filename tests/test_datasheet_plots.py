@@ -60,9 +60,17 @@ def test_model_log(tmp_path):
     assert run.sndr_db == 84.169
     assert run.params.k1 == 0.5 and run.params.swing_v == 0.85 and run.params.ktc_v2 == 1.1e-8
     assert run.params.hysteresis_mv == 0.06
+    assert run.params.chop is True
+
+
+def test_plain_model_log(tmp_path):
+    run = plots.read_model_run(write(tmp_path / "command.log", MODEL_LOG.replace("chop = 1", "chop = 0")), "tt")
+    assert run.params.chop is False
 
 
 @pytest.mark.parametrize("old, new, message", [
+    ("chop = 1\n", "", r"no chop"),
+    ("chop = 1\n", "chop = 0.5\n", r"chop = 0.5 is neither 1 nor 0"),
     ("k2 = 0.5\n", "", r"no k2"),
     ("k2 = 0.5\n", "k2: 0.5\n", r"no k2"),
     ("sndr_db = 84.169\n", "", r"no sndr_db"),
