@@ -43,7 +43,7 @@ crossings: layout
 mismatch: layout
 	signoff sim sweeps/sweeps.toml comparator_offset --samples 40 -j $(CORES) --out build/mismatch_comparator
 	signoff sim sweeps/sweeps.toml settling --corner ss_cold --samples 5 -j $(CORES) --out build/mismatch_settling
-	signoff sim sweeps/sweeps.toml loop_offset --samples 8 -j $(CORES) --out build/mismatch_loop
+	signoff sim sweeps/sweeps.toml loop_offset loop_offset_plain --samples 8 -j $(CORES) --out build/mismatch_loop
 
 # plots of the datasheet from the run folder of an earlier `make signoff` or CI run
 DATASHEET_RUN ?= build/signoff/vesdm2
