@@ -63,14 +63,54 @@ Each half of an integrator has five switches:
      - near plate of Cs to vcmi
      - p1
    * - xsump (sum)
-     - near plate of Cs to the OTA input
+     - near plate of Cs to the summing node
      - p2
+
+Choppers around the first OTA swap its inputs and its outputs once a clock,
+which moves the OTA's offset and 1/f noise to fs/2, where the loop's shaped
+quantization noise already lies. The input chopper sits between the summing
+nodes and the OTA's inputs and the output chopper between the OTA's outputs
+and y1p, y1n, so Ci1, Cs1, Cs2 and the CMFB keep their places. Each is four
+transmission_gate_large switches with their dummies. The chop divider, a leaf
+of its own, toggles a flip-flop as phi2 falls and makes the chop phases from
+it through a cross-coupled NOR pair with res_high_po delays, so the phases
+never overlap. The output chopper runs on delayed copies of the input
+chopper's phases, so the input chopper parts the OTA from the summing nodes
+before the output switches open, much as in bottom-plate sampling. The whole
+swap takes place while the first OTA holds Ci1 alone, after phi2 and at about
+the rise of phi1, and the OTA settles again in phi1 before Cs2's sample ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch (p side)
+     - Connects
+     - Closed in
+   * - xchopinpa, xchopinna (input, straight)
+     - sumn to the OTA's inp, sump to its inn
+     - ca
+   * - xchopinpb, xchopinnb (input, crossed)
+     - sump to the OTA's inp, sumn to its inn
+     - cb
+   * - xchopoutpa, xchopoutna (output, straight)
+     - the OTA's outp to y1p, its outn to y1n
+     - cda
+   * - xchopoutpb, xchopoutnb (output, crossed)
+     - the OTA's outp to y1n, its outn to y1p
+     - cdb
+
+The chop pin selects the mode. With chop high (the mode of every row in
+this manual) the choppers swap every clock. With chop low the divider stays
+in its straight state from the next fall of phi2 on (plain mode), and the
+first OTA's offset then reaches the loop as it does in an unchopped
+integrator. The pin may change during conversion, and the loop carries on
+from the next clock.
 
 Ports
 -----
 
 The top cell is vesdm2 (``.subckt vesdm2 vinp vinn vrefp vrefn vcm vcmi ibias
-clk bit vdd vss``). The last column gives the source that the loop and
+clk chop bit vdd vss``). The last column gives the source that the loop and
 integrator testbenches put on each pin.
 
 .. list-table::
@@ -119,6 +159,11 @@ integrator testbenches put on each pin.
      - 0 to vdd, 1 MHz, 50% duty
      - clock_generator (phi1 while high, phi2 while low)
      - 50 Ohm, 1 ns edges
+   * - chop
+     - input
+     - vdd to chop, 0 V for plain mode
+     - chop divider, whose next state is taken while phi2 is high
+     - 50 Ohm from the supply source
    * - bit
      - output
      - 0 to vdd, 1 for v = +1
@@ -900,6 +945,79 @@ mirror those of phase 1 (xnor2na for xnor1na, and so on).
      - nfet_01v8, pfet_01v8_lvt
      - 0.42/0.15, 1/0.35
      - slow-edge inverter that gives feedback1 to the phase 2 NOR
+
+Chop divider
+~~~~~~~~~~~~
+
+The chop divider is a static master-slave flip-flop on a local clock pair
+taken from p2. The master takes the next state while phi2 is high and the
+slave passes it on as phi2 falls. The next state is chop AND NOT q, so the
+flip-flop toggles while chop is high and clears to the straight state while
+it is low. Two NORs, each held off by the other's delayed output, make the
+input chopper's phases from q and qb, and the delayed outputs themselves,
+buffered, are the output chopper's phases. The instances of side b mirror
+those of side a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 34
+
+   * - Devices (side a)
+     - Type
+     - W/L
+     - Role
+   * - xclocknn, xclocknp, xclockpn, xclockpp
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.15, 1/0.15
+     - local clock pair (clock_n, clock_p) from p2
+   * - xnextna, xnextnb, xnextpa, xnextpb
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.15, 1/0.15
+     - NAND of chop and qb, the inverted next state
+   * - xmastern, xmasterp, xslaven, xslavep
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.15, 1/0.15
+     - master and slave pass gates
+   * - xmasterin, xmasterip, xqbn, xqbp, xqn, xqp
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.15, 1/0.15
+     - latch inverters (master_n, qb, q)
+   * - xmasterkn, xmasterkp, xslavekn, xslavekp
+     - nfet_01v8, pfet_01v8
+     - 0.42/1
+     - long keepers, which the pass gates override
+   * - xmasterfn, xmasterfp, xslavefn, xslavefp
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.15, 1/0.15
+     - keeper pass gates, closed while the latch holds
+   * - xgateana, xgateanb, xgateapa, xgateapb
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.15, 2/0.15
+     - NOR of q and hold_b, which gives gate_a
+   * - xgateainvn, xgateainvp
+     - nfet_01v8, pfet_01v8
+     - 1/0.15 (2 fingers), 2.5/0.15
+     - gate inverter that drives the delay
+   * - xradelay, xcadelay
+     - res_high_po, cap_mim_m3_1
+     - 0.35/50, 8 by 8 um
+     - non-overlap delay
+   * - xholdan, xholdap
+     - nfet_01v8, pfet_01v8_lvt
+     - 0.42/0.15, 1/0.35
+     - slow-edge inverter that gives hold_a to the side b NOR
+   * - xcan, xcap, xcabn, xcabp
+     - nfet_01v8, pfet_01v8
+     - 0.5/0.15, 1.8/0.15
+     - ca and cab drivers for the input chopper's straight switches
+   * - xholdainvn, xholdainvp
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.15, 1/0.15
+     - hold_a inverter
+   * - xcdan, xcdap, xcdabn, xcdabp
+     - nfet_01v8, pfet_01v8
+     - 0.5/0.15, 1.8/0.15
+     - cda and cdab drivers for the output chopper's straight switches
 
 Switches
 ~~~~~~~~

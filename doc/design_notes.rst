@@ -672,3 +672,39 @@ In-band noise shares
    ``signoff sim signoff/vesdm2.toml BENCH --corner C`` on commit 284a176
    (N0, M0) and b86e0af (N1, M1), before the first integrator's load
    capacitor.
+
+Chopper
+-------
+
+The runs named here are ``signoff sim signoff/vesdm2.toml BENCH --corner C``
+on the schematic OTA, made while the chopper was built (runs H1 to H9).
+
+Output chopper opening with the input chopper
+   In the first cut both choppers switched on one pair of phases. The chopper
+   bench at tt read an offset of -0.201% FS chopped against 0.0071% FS
+   plain (run H1), and the loop at tt, xin = 0.5, read 0.632% FS (run H2).
+   y1 grew by 0.6% of itself at every flip, so the drift followed y1's mean
+   and not the OTA. The output chopper's switches inject a charge that depends
+   on y1 (their channels sit at 0.9 V plus or minus y1/2), and with the OTA's
+   inputs still on the summing nodes the input pair's gate capacitance took a
+   share of it across to the other side at each swap. The output chopper now
+   runs on delayed copies of the chop phases, so the input chopper has parted
+   the OTA from the summing nodes before the output switches open, as in
+   bottom-plate sampling. The chopper bench then read 0.0054% FS at tt (run
+   H3) and the loop 0.0158% FS (run H4), the figure of the unchopped loop.
+
+Chop non-overlap at ff_cold
+   With 40 um of res_high_po in the chop delays, the output chopper's
+   non-overlap was 3.23 ns at ff_cold against the 3 ns of the clock rows
+   (run H5). 50 um gives 3.93 to 6.49 ns over the corners (run H6). The last
+   make edge then lands 8.7 ns (ff_cold) to 16.7 ns (ss_hot) after phi2
+   falls, 0.35 ns after phi1 rises at ff_cold and before it elsewhere.
+
+Cost of the chopped loop
+   The chopper adds 48 devices to the first integrator and the divider 66.
+   At tt a 64-clock loop run took 108.4 CPU-s against 73.8 without them (run
+   H7, one thread each, side by side): 14% more Newton iterations (130620
+   against 114150), 31% more rejected time points, and 30% more load time
+   for each iteration. The whole 256-clock loop_dc run at tt took 466 CPU-s
+   (run H4) against 280 to 315 in run G9. The divider's phase buffers were
+   cut from two stages to one, which saved 16 devices.

@@ -132,7 +132,7 @@ matplotlib with the pyparsing it calls, and pytest, at the versions in
 | `make layout` | draws the OTA into `build/gds/ota.gds`, extracts it and merges its fingers into `build/extracted/ota_merged.spice` |
 | `make signoff` | the whole sign-off of both configurations, as CI does in `.ci/run` |
 | `make crossings` | the block benches and the loop at the crossings of the ranges, outside CI |
-| `make mismatch` | the comparator's offset over 40 mismatch samples (comparator_offset), the settling over 5, and the loop at ss_cold, xin = 0, over 8 (loop_offset), outside CI |
+| `make mismatch` | the comparator's offset over 40 mismatch samples (comparator_offset), the settling over 5, and the loop at ss_cold, xin = 0, chopped and plain over the same 8 (loop_offset, loop_offset_plain), outside CI |
 | `make datasheet` | redraws the datasheet's plots in `doc/` from the run folder of an earlier `make signoff` (or `DATASHEET_RUN=folder`) |
 
 `make tables` writes the gm/ID and gate-delay tables to `build/tables/`.
@@ -145,6 +145,7 @@ matplotlib with the pyparsing it calls, and pytest, at the versions in
 | ota | `cells/ota.spice` | inp inn outp outn vcm ib cmc cmg p1 p1b p2 p2b vdd vss |
 | comparator | `cells/comparator.spice` | inp inn clk q qb vdd vss |
 | clock_generator | `cells/clock_generator.spice` | clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
+| chop_divider | `cells/chop_divider.spice` | p2 chop ca cab cb cbb cda cdab cdb cdbb vdd vss |
 | transmission_gate_large, transmission_gate_small | `cells/transmission_gate_*.spice` | a b en enb vdd vss |
 | dac_control | `cells/dac_control.spice` | q qb p2d p2db dp dpb dn dnb vdd vss |
 | bias | `cells/bias.spice` | ibias ib1 ib2 vdd vss |
@@ -208,11 +209,13 @@ the modulator stays schematic, with its estimated wire loads.
 | ota_swing | `benches/ota_swing.py` | gain_db, swing_v, offset_mv |
 | startup | `benches/startup.sp`, `scripts/startup_post.py` | start_us |
 | noise | `benches/noise.py` | vn_1k_nv, white_nv, flicker_k, bandwidth_hz (estimates from .noise) |
-| clock_generator | `benches/clock_generator.sp` | td_ns, nonoverlap_ns |
+| loop_plain | `benches/loop_plain.sp`, `scripts/loop_dc_post.py` | the loop_dc figures with chop low (plain mode) |
+| chopper | `benches/chopper.sp` | offset_pct, the first integrator's offset referred to the input from the drift of y1 over each pair of clocks, chopped, and plain_pct with chop low, each also signed |
+| clock_generator | `benches/clock_generator.sp` | td_ns, nonoverlap_ns, and chop_nonoverlap_ns, chop_td_ns, chop_break_ns and chop_settle_ns of the chop divider |
 | comparator | `benches/comparator.sp`, around `benches/comparator_fixture.spice` | offset_mv, hysteresis_mv, resolution_mv (the ramp's step at the trip points), decision_ns |
 | comparator_offset | `benches/comparator_offset.sp` (in `sweeps/sweeps.toml`), around the same fixture | offset_mv over a +-40 mV ramp, for mismatch samples |
-| loop_offset | `benches/loop_dc.sp` (in `sweeps/sweeps.toml`) | the loop_dc figures at ss_cold, xin = 0, for mismatch samples |
-| model | `benches/model_sndr.py` | sndr_db, the in-band noise shares share_white_pct, share_flicker_pct and share_ktc_pct, sequence_1k_nv, and every parameter of the model with the block figures behind it |
+| loop_offset, loop_offset_plain | `benches/loop_dc.sp`, `benches/loop_plain.sp` (in `sweeps/sweeps.toml`) | the loop_dc figures at ss_cold, xin = 0, chopped and plain, for the same mismatch samples |
+| model | `benches/model_sndr.py` | sndr_db, and sndr_plain_db with chop low, the in-band noise shares share_white_pct, share_flicker_pct and share_ktc_pct in both modes (the plain ones as share_*_plain_pct), sequence_1k_nv, and every parameter of the model with the block figures behind it |
 | agreement | `benches/agreement.py` | difference_pct, transistor_mean and model_mean at xin = 0.5 |
 
 The integrating capacitors, the CMFB sense capacitors and the OTA inputs hold
@@ -223,7 +226,7 @@ the logic included, with its clocked voltage. They fail their run where the
 OTA inputs or output common modes land more than 5 mV from the clocked
 values, where bit, bitb or a DAC control lies more than 50 mV from a rail, or
 where a far plate has other than exactly one DAC switch closed while p2d
-is high. ota_ac holds every network that either OTA passes through in a
+is high, or where the choppers are in neither or both of their states. ota_ac holds every network that either OTA passes through in a
 clock: phi1, phi1d alone, the non-overlap gap and phi2 for the first OTA, and
 phi1, the gap and phi2 for the second. Loop
 gains come from a voltage and a current injection at each break point.
@@ -234,9 +237,11 @@ loop_dc fails its run where no one comparator threshold explains every
 decision within 2 mV (the comparator's input at the rise of its clock against
 the bit), so a decision that the solver took wrongly never reaches the
 windowed mean, while a mismatch sample's own offset passes. It prints the
-threshold it found. ota_swing
-prints the first OTA's input-referred offset, the differential input at zero
-output. `signoff/ota.toml` judges the drawn OTA alone, and its ota_ac takes
+threshold it found. ota_swing reads the first OTA's own inputs and outputs,
+inside the choppers, and prints its input-referred offset, the differential
+input at zero output. The chopper bench clocks the first integrator with its
+input at zero and the DAC alternating, so that y1 gains only the offset over
+each pair of clocks, and reads that drift chopped and then with chop low. `signoff/ota.toml` judges the drawn OTA alone, and its ota_ac takes
 the rest of the modulator from the schematics as the OTA's test fixture.
 
 ## Model
@@ -247,7 +252,11 @@ error as a gain error, swing_v as a clip of both integrators, kT/C of the
 first integrator's MIM units at the corner's temperature and capacitor
 corner, the OTA's noise as a seeded sequence at the input (the 1/f part as
 printed and the white floor times bandwidth_hz), and the comparator's offset
-and hysteresis. k1 and k2 are read from the integrator netlists.
+and hysteresis. k1 and k2 are read from the integrator netlists. The
+modulator chops its first OTA by default, so the model multiplies that OTA's
+offset and its 1/f sequence by (-1)^n, which moves both to fs/2, and leaves
+kT/C and the sampled white noise as they are. The model bench prints the SNDR
+and the in-band noise shares of plain mode beside the chopped ones.
 
 The model bench takes every figure at its corner from the block benches' own
 code: one clocked run of the loop with its held decks (the four OTA gains of
