@@ -13,6 +13,11 @@ phi1d alone, the non-overlap delay for the gap) is held the same way at its
 clocked value, so the next edge never comes.  The plates and CMFB refresh
 capacitors that no closed switch reaches in the state are held to ground at
 their clocked voltages as well.
+
+The chop state follows the last fall of phi2, while the chop divider has the
+first OTA's output chopper open.  The first integrator's outputs then float
+with Ci, and the divider's delay node that closes the output chopper is held
+beside the clock generator's.
 """
 
 import dataclasses
@@ -36,6 +41,8 @@ OP_LIMIT_MV = 5.0
 INTEGRATORS = {"first": ("xint1", "first_integrator"), "second": ("xint2", "second_integrator")}
 # end of each phase within the last whole clock period, phi1 first
 PHASE_END = {"phi1": (CLOCKS - 2) * 1e-6 + 0.49e-6, "phi2": (CLOCKS - 2) * 1e-6 + 0.99e-6}
+# the run goes on past the fall of phi2 that ends it, to the chopper flip that follows
+CLOCKED_STOP = (CLOCKS - 1) * 1e-6 + 40e-9
 SWITCH_CLOCKS = ("p1", "p1d", "p2", "p2d")
 REFRESH_NETS = ("refreshop", "refreshon", "refreshcp", "refreshcn")
 
@@ -46,15 +53,21 @@ class State:
     closed: tuple
     delay: str = ""
     floating: tuple = ()
+    output_chopper_open: bool = False
 
 
-# phi1d: p1 has fallen and the input switches still sample; gap: every switch open
+# phi1d: p1 has fallen and the input switches still sample; gap: every switch open;
+# chop: every switch open after phi2, with the first OTA parted from its outputs
 STATES = {
     "phi1": State("{vdd}", ("p1", "p1d")),
     "phi1d": State("0", ("p1d",), "delay1_slow", ("nearp", "nearn")),
     "gap": State("0", (), "feedback1_slow", ("nearp", "nearn", "farp", "farn")),
     "phi2": State("0", ("p2", "p2d")),
+    "chop": State("{vdd}", (), "feedback2_slow", ("nearp", "nearn", "farp", "farn"), True),
 }
+CHOPPED = "first"
+# the delay node that closes the output chopper belongs to the input chopper phase now closed
+DIVIDER_DELAYS = {"ca": "delay_a_slow", "cb": "delay_b_slow"}
 
 
 def environment():
@@ -254,7 +267,7 @@ def clocked_values(env):
             + "vclk clksrc 0 pulse({vdd} 0 499.5n 1n 1n 499n 1u)\n"
             + ".options method=gear reltol=1e-4 klu chgtol=1e-13 bypass=1\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            + f"tran 20n {CLOCKS - 1}u\n{lets}\n"
+            + f"tran 20n {CLOCKED_STOP:.6g}\n{lets}\n"
             + f"wrdata clocked.txt {' '.join(names)}\n"
             + f"wrdata nodes.txt {' '.join(f'v({node})' for node in held_nodes())}\n.endc\n")
     stimulus.run(folder, "clocked", text)
@@ -276,15 +289,22 @@ def state_moments(time, nodes, vdd):
     """The moment of the last whole clock period that each held state is taken from.
 
     The phases are taken at their ends, the states between them in the middle
-    of their stretch between the end of phi1 and the end of phi2.
+    of their stretch between the end of phi1 and the end of phi2.  The chop
+    state is the middle of the stretch after phi2 where the switch clocks and
+    both output chopper phases are low.
     """
     levels = {clock: nodes[f"xdut.{clock}"] for clock in SWITCH_CLOCKS}
+    chopper = dict(levels, **{phase: nodes[f"xdut.{phase}"] for phase in CHOP_PHASES[1]})
     moments = {}
     for state, settings in STATES.items():
         if state in PHASE_END:
             moments[state] = PHASE_END[state]
             continue
         try:
+            if settings.output_chopper_open:
+                moments[state] = measure.state_middle(time, chopper, settings.closed, vdd,
+                                                      PHASE_END["phi2"], CLOCKED_STOP)
+                continue
             moments[state] = measure.state_middle(time, levels, settings.closed, vdd,
                                                   PHASE_END["phi1"], PHASE_END["phi2"])
         except measure.MeasureError as error:
@@ -306,14 +326,26 @@ def clock_node(net):
 
 def floating_nodes(state):
     """Nodes that only open switches and capacitors touch in a state: the state's
-    floating plates, and the CMFB refresh capacitors while p1 and p2 are both low."""
+    floating plates, the CMFB refresh capacitors while p1 and p2 are both low, and
+    the chopped integrator's outputs while its output chopper is open."""
     nodes = []
     for integrator, (instance, *_) in INTEGRATORS.items():
         nodes += [f"xdut.{instance}.{net}" for net in STATES[state].floating]
         if not {"p1", "p2"} & set(STATES[state].closed):
             _, ota = ota_nets(integrator)
             nodes += [f"xdut.{instance}.{ota}.{net}" for net in REFRESH_NETS]
+        if STATES[state].output_chopper_open and integrator == CHOPPED:
+            nodes += [level_node(integrator, output)
+                      for _, output in integrating_nets(integrator).values()]
     return nodes
+
+
+def divider_delay(nodes):
+    """The chop divider's delay node that ends a state with the output chopper open."""
+    closed = [phase for phase in DIVIDER_DELAYS if nodes[f"xdut.{phase}"] > nodes[f"xdut.{phase}b"]]
+    if len(closed) != 1:
+        raise SystemExit(f"the input chopper is closed in {len(closed)} states at the chop moment")
+    return f"{top_instance('chop_divider')}.{DIVIDER_DELAYS[closed[0]]}"
 
 
 def state_holds(state, nodes):
@@ -326,6 +358,8 @@ def state_holds(state, nodes):
     held = floating_nodes(state)
     if STATES[state].delay:
         held.append(clock_node(STATES[state].delay))
+    if STATES[state].output_chopper_open:
+        held.append(divider_delay(nodes))
     lines = []
     for index, node in enumerate(held):
         lines.append(f"lstate{index} {node} state{index} 1e9")
@@ -425,7 +459,8 @@ def logic_rail_mv(log, state, vdd):
     A latch left at its balanced point, a switch clock other than the state's,
     a far plate with both or neither DAC switch closed while p2d is high (or
     either closed while it is low), or choppers in neither or both of their
-    states fail the run.
+    states fail the run.  With the output chopper open, the input chopper must
+    be closed in exactly one state and both output chopper phases low.
     """
     levels = {}
     for name in LOGIC_NETS:
@@ -447,10 +482,18 @@ def logic_rail_mv(log, state, vdd):
                              f"{'high' if high[clock + 'b'] else 'low'} in the held {state} deck")
     if any(high[name] == high[f"{name}b"] for name in ("dp", "dn")):
         raise SystemExit(f"a DAC switch of the held {state} deck is half closed")
-    for straight, crossed in CHOP_PHASES:
-        if (high[straight] == high[f"{straight}b"] or high[crossed] == high[f"{crossed}b"]
-                or high[straight] == high[crossed] or high[straight] != high["ca"]):
-            raise SystemExit(f"the choppers of the held {state} deck are not in exactly one state")
+    (input_straight, input_crossed), (output_straight, output_crossed) = CHOP_PHASES
+    for phase in (input_straight, input_crossed, output_straight, output_crossed):
+        if high[phase] == high[f"{phase}b"]:
+            raise SystemExit(f"{phase} and {phase}b are equal in the held {state} deck")
+    if high[input_straight] == high[input_crossed]:
+        raise SystemExit(f"the input chopper of the held {state} deck is not in exactly one state")
+    if STATES[state].output_chopper_open:
+        if high[output_straight] or high[output_crossed]:
+            raise SystemExit(f"the output chopper of the held {state} deck is not open")
+    elif (high[output_straight] == high[output_crossed]
+          or high[output_straight] != high[input_straight]):
+        raise SystemExit(f"the choppers of the held {state} deck are not in exactly one state")
     dac = [high["dp"] and not high["dpb"], high["dn"] and not high["dnb"]]
     if sum(dac) != (1 if "p2d" in closed else 0):
         raise SystemExit(f"{sum(dac)} DAC switches of each far plate are closed in the held {state} deck")

@@ -8,7 +8,9 @@ moments of a clock add no network.  While p2d alone is high each OTA sees the
 gap's network, because only a far plate behind an open sum switch has moved,
 and the gap after phi2d has the switches and logic of the gap after phi1d.
 For the second OTA phi1d is the gap as well, since its comparator is reset in
-both.
+both.  After phi2 the first OTA also passes through the chop state, where its
+output chopper is open.  Ci is then on the far side of the chopper and only the
+common-mode loop is closed, so that network has no gain or differential margin.
 
 The differential loop is broken at the OTA inputs and the common-mode loop
 between cmc and cmg.  Neither break point has a load much lighter than its
@@ -37,7 +39,7 @@ INJECTIONS = {
 }
 
 
-def analysis(integrator):
+def analysis(integrator, loops=("differential", "common")):
     instance = hold.INTEGRATORS[integrator][0]
     probe = f"xdut.{instance}.probe"
     gate = f"(v({probe}_inp)-v({probe}_inn))"
@@ -52,6 +54,8 @@ def analysis(integrator):
     }
     text = ".control\nset wr_singlescale\nset wr_vecnames\nop\n" + hold.op_print(integrator)
     for name, injection in INJECTIONS.items():
+        if name.split("_")[0] not in loops:
+            continue
         lets, vectors = results[name]
         text += injection + SWEEP + lets + f"wrdata {integrator}_{{state}}_{name}.txt {vectors}\n"
     return text + ".endc\n"
@@ -72,15 +76,20 @@ def loop_gain(folder, network, kind):
     return freq, loop, gain
 
 
-NETWORKS = {"first": ("phi1", "phi1d", "gap", "phi2"), "second": ("phi1", "gap", "phi2")}
+NETWORKS = {"first": ("phi1", "phi1d", "gap", "phi2", "chop"), "second": ("phi1", "gap", "phi2")}
 PHASES = ("phi1", "phi2")
+COMMON_ONLY = ("chop",)
+FIGURES = ("gain_db", "pm_diff_deg", "crossover_mhz", "pm_cm_deg", "op_error_mv", "logic_rail_mv")
+COMMON_FIGURES = ("pm_cm_deg", "crossover_cm_mhz", "op_error_mv", "logic_rail_mv")
 
 
 def held_network(env, values, integrator, state, margins=True):
     """{figure: value} of one network at its clocked operating point."""
     folder = env["SIGNOFF_DIR"]
     network = f"{integrator}_{state}"
-    text = hold.held_deck(integrator, state, values, analysis(integrator).replace("{state}", state))
+    loops = ("common",) if state in COMMON_ONLY else ("differential", "common")
+    deck = analysis(integrator, loops).replace("{state}", state)
+    text = hold.held_deck(integrator, state, values, deck)
     log = stimulus.run(folder, network, text)
     figures = {"op_error_mv": hold.op_error_mv(log, values[state], integrator),
                "logic_rail_mv": hold.logic_rail_mv(log, state, env["vdd"])}
@@ -88,6 +97,12 @@ def held_network(env, values, integrator, state, margins=True):
         print(f"op_error_mv = {figures['op_error_mv']:.3f}")
         raise SystemExit(f"the held operating point of {network} is "
                          f"{figures['op_error_mv']:.2f} mV from the clocked one")
+    if state in COMMON_ONLY:
+        freq, loop, _ = loop_gain(folder, network, "common")
+        above = freq >= CM_FROM
+        figures["pm_cm_deg"], crossover = measure.phase_margin(freq[above], loop[above])
+        figures["crossover_cm_mhz"] = crossover / 1e6
+        return figures
     freq, loop, gain = loop_gain(folder, network, "differential")
     figures["gain_db"] = measure.dc_gain_db(freq, gain, at=100.0)
     if margins:
@@ -103,36 +118,43 @@ def networks(env, values, margins=True):
 
     The model takes the gains alone, and without margins only the phases are
     run: a network between them differs from its phase in capacitance alone,
-    which leaves the gain at 100 Hz where it is.
+    which leaves the gain at 100 Hz where it is.  The chop network has the
+    common-mode margin alone.
     """
     gains, differential, common, op_errors, rails = {}, {}, {}, {}, {}
     for integrator, states in NETWORKS.items():
         for state in states if margins else PHASES:
             network = f"{integrator}_{state}"
             figures = held_network(env, values, integrator, state, margins)
-            gains[network] = figures["gain_db"]
             op_errors[network] = figures["op_error_mv"]
             rails[network] = figures["logic_rail_mv"]
+            if state not in COMMON_ONLY:
+                gains[network] = figures["gain_db"]
             if margins:
-                differential[network] = figures["pm_diff_deg"]
                 common[network] = figures["pm_cm_deg"]
+                if state not in COMMON_ONLY:
+                    differential[network] = figures["pm_diff_deg"]
     return gains, differential, common, op_errors, rails
 
 
 def main():
     env = hold.environment()
     values = hold.clocked_values(env)
-    found = {f"{integrator}_{state}": held_network(env, values, integrator, state)
-             for integrator, states in NETWORKS.items() for state in states}
+    found, printed = {}, {}
+    for integrator, states in NETWORKS.items():
+        for state in states:
+            network = f"{integrator}_{state}"
+            found[network] = held_network(env, values, integrator, state)
+            printed[network] = COMMON_FIGURES if state in COMMON_ONLY else FIGURES
     for network, figures in found.items():
-        for name in ("gain_db", "pm_diff_deg", "crossover_mhz", "pm_cm_deg", "op_error_mv",
-                     "logic_rail_mv"):
+        for name in printed[network]:
             quantity, unit = name.rsplit("_", 1)
             digits = 3 if unit in ("db", "mv") else 2
             print(f"{quantity}_{network}_{unit} = {figures[name]:.{digits}f}")
     for name, kind, digits in (("gain_db", "min", 3), ("pm_diff_deg", "min", 2),
                                ("pm_cm_deg", "min", 2), ("op_error_mv", "max", 3)):
-        worst = measure.worst({network: figures[name] for network, figures in found.items()}, kind)
+        worst = measure.worst({network: figures[name] for network, figures in found.items()
+                               if name in printed[network]}, kind)
         print(f"{name} = {worst[1]:.{digits}f}")
     return 0
 
