@@ -3,9 +3,11 @@ first integrator offset, chopped and with the choppers parked
 vsupply supply 0 {vdd}
 vclk clksrc 0 pulse({vdd} 0 499.5n 1n 1n 499n 1u)
 
-* input at zero and a dac that alternates, so y1 gains only the offset over each pair of clocks
-vinpsrc vinpsrc 0 0.9
-vinnsrc vinnsrc 0 0.9
+* input at zero and a dac that alternates, so y1 gains only the offset over each pair of clocks.
+* half a step of input in the first clock centres y1 on its start, because the integrator's leak
+* would turn a mean of y1 into a drift
+vinpsrc vinpsrc 0 pwl(0 1.0 0.75u 1.0 0.751u 0.9)
+vinnsrc vinnsrc 0 pwl(0 0.8 0.75u 0.8 0.751u 0.9)
 vq qsrc 0 pulse({vdd} 0 1.25u 1n 1n 999n 2u)
 vqb qbsrc 0 pulse(0 {vdd} 1.25u 1n 1n 999n 2u)
 
@@ -15,18 +17,19 @@ set wr_singlescale
 set wr_vecnames
 save y1p y1n
 
-* y1 at the end of phi1, when the second integrator's sample ends. the drift over the eight
-* pairs of clocks from clock 8 on is referred to the input by the dac's own step, taken over
-* two clocks so that the chopped ripple at fs/2 drops out
+* y1 at the end of phi1, when the second integrator's sample ends, over the eight pairs of
+* clocks from clock 8 on. the drift is referred to the input by the dac's step, taken from the
+* plain run over two clocks, because the chopped y1 carries the offset at fs/2 in step with
+* the dac. the mean of y1 is printed beside it
 tran 20n 26u
 let y = v(y1p)-v(y1n)
 meas tran first find y at=8.49u
 meas tran before find y at=23.49u
 meas tran last find y at=24.49u
-meas tran after find y at=25.49u
-let offset_signed_pct = 100*(last-first)/8/(abs(last-before)+abs(after-last))
-let offset_pct = abs(offset_signed_pct)
-print offset_signed_pct offset_pct
+let drift = last-first
+let mean_mv = 500*(last+before)
+set chopped_drift = "$&drift"
+set chopped_mean = "$&mean_mv"
 
 alterparam chop=0
 reset
@@ -36,8 +39,13 @@ meas tran first find y at=8.49u
 meas tran before find y at=23.49u
 meas tran last find y at=24.49u
 meas tran after find y at=25.49u
-let plain_signed_pct = 100*(last-first)/8/(abs(last-before)+abs(after-last))
+let step = abs(last-before)+abs(after-last)
+let offset_signed_pct = 100*$chopped_drift/8/step
+let offset_pct = abs(offset_signed_pct)
+let y_mean_mv = $chopped_mean
+let plain_signed_pct = 100*(last-first)/8/step
 let plain_pct = abs(plain_signed_pct)
-print plain_signed_pct plain_pct
+let plain_y_mean_mv = 500*(last+before)
+print offset_signed_pct offset_pct y_mean_mv plain_signed_pct plain_pct plain_y_mean_mv
 .endc
 .end
