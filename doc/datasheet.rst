@@ -780,8 +780,12 @@ load, for the CM phase margin of the hold phase at ss_hot.
 
 The margins are checked in every network that either OTA passes through in
 a clock. For the first OTA these are phi1, phi1d alone, the non-overlap gap
-with every switch open, and phi2. For the second OTA they are phi1, the gap
-and phi2. The other moments of a clock present the same networks. On the
+with every switch open, and phi2, each with the choppers in one state, and
+the few nanoseconds after phi2 in which the output chopper is open (chop).
+There the differential loop is open, because Ci1 lies beyond the open
+switches, and only the common-mode loop is checked. For the second OTA the
+networks are phi1, the gap and phi2. The other moments of a clock present
+the same networks. On the
 extraction the first OTA's gap is the worst network at every corner.
 
 .. image:: ota_loop_gain.png

@@ -313,3 +313,95 @@ numbered within this review.
        (Loop run at reltol 3e-4 and 2e-4, Cheaper block benches);
        cpu_budget in signoff/pending.
 
+
+The chopped first integrator was reviewed from the plan, the specification and
+its first netlists (chop divider, first integrator, chopper testbench) by
+reading and hand calculation, before its rows were set. The findings that
+held:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In a held deck p2 is static, so one latch of the divider is a closed
+       bistable with no driven input, which an operating point can leave
+       balanced as it once left the SR latch. All four chop phases would
+       then sit near mid-rail, both chopper states would be half closed, and
+       the margins would be read on a network that never occurs.
+     - serious
+     - The held decks seed every divider net with its clocked level and fail
+       where a chop phase lies more than 50 mV from a rail or the choppers
+       are in neither or both states. Each held state is read within one
+       clock, so in one chop state throughout. The two states are mirror
+       images of each other, and one is held.
+     - logic_rail_mv of every ota_ac and noise run.
+   * - 2
+     - With the input at zero and the DAC alternating, y1 toggled between its
+       start and 0.2 V below it, and the integrator's leak turned that mean
+       of -0.1 V into a drift. The chopper bench read 0.019% FS at ss_cold
+       without mismatch, all of it leak.
+     - moderate
+     - Half a step of input in the first clock centres y1 on its start, and
+       the bench prints the mean of y1 (y_mean_mv) beside the offset.
+     - Chopper bench, 0.0040% FS at ss_cold and 0.00044% FS at tt with
+       y1's mean at 0.25 and 7.8 mV (run H12).
+   * - 3
+     - The ground and sum switches sit outside the choppers, so their
+       injection mismatch stays at dc, beside the choppers' own.
+     - moderate
+     - None in the circuit. Both are in every mismatch sample of the chopper
+       row and of the loop runs, which judge the residual as a whole.
+     - chopper_offset_mismatch; make mismatch.
+   * - 4
+     - The chopper bench runs at chgtol 1e-13, and its figure is a drift of
+       a fraction of a millivolt over sixteen clocks.
+     - moderate
+     - One mismatch sample was run again at reltol 1e-5 and chgtol 1e-15.
+     - Design notes, Chopper bench against a tight run.
+   * - 5
+     - While the output chopper is open the first OTA's common-mode loop
+       stays closed through its own sense capacitors with only its own
+       output as load, a network that ota_ac did not hold.
+     - moderate
+     - ota_ac holds that network (first_chop) after the last phi2 of the
+       clocked run and reads its common-mode margin. Its differential loop
+       is open there and has no margin to read.
+     - pm_cm_first_chop_deg, 81.7 to 84.6 degrees over the five corners
+       (runs H13 and H14).
+   * - 6
+     - The chopped loop adds logic edges and 114 devices to every loop run.
+     - moderate
+     - The divider's buffers were cut to one stage. The cost was measured,
+       and it stands in cpu_budget.
+     - Design notes, Cost of the chopped loop; cpu_budget in
+       signoff/pending.
+   * - 7
+     - At ff_cold the output chopper closes 0.35 ns after phi1 rises.
+     - minor
+     - None. The input chopper has closed about 4 ns before, the OTA then
+       settles in phi1, and the second integrator's sample of y1 ends about
+       480 ns later.
+     - Clock bench, chop_settle_ns against the phase timing.
+   * - 8
+     - Swapping the OTA's input nodes adds about 2 Cin/Ci / A to the first
+       integrator's leak, and each opening of the input chopper freezes a
+       charge-partition noise of kT over the series capacitance of the
+       summing node and the OTA's gates. The model has neither.
+     - minor
+     - None. The leak stays far below 1/OSR. The partition noise adds 12 to
+       40% to the kT/C power by hand calculation, about 0.2 to 0.6 dB of
+       the model's SNDR, against at least 1.9 dB of margin to 80 dB.
+     - Not simulated; ngspice's devices are silent in a transient.
+   * - 9
+     - The chopped y1 carries the offset at fs/2 in step with the DAC, so a
+       DAC step read from the chopped run is off by up to 5% in a
+       mismatch sample.
+     - minor
+     - The step is read from the plain run.
+     - Chopper bench.

@@ -204,7 +204,7 @@ the modulator stays schematic, with its estimated wire loads.
 | Bench | File | Figures |
 |---|---|---|
 | loop_dc | `benches/loop_dc.sp`, `scripts/loop_dc_post.py` | error_pct, mean, power_uw, decision_threshold_mv |
-| ota_ac | `benches/ota_ac.py` | gain_db, pm_diff_deg, pm_cm_deg, op_error_mv, and for each network its gain, margins, differential crossover, operating-point error and logic rail distance |
+| ota_ac | `benches/ota_ac.py` | gain_db, pm_diff_deg, pm_cm_deg, op_error_mv, and for each network its gain, margins, differential crossover, operating-point error and logic rail distance; for the first OTA's chop network its common-mode margin and crossover alone |
 | settling | `benches/settling.py` | error_pct, the worst of two inward steps and two outward steps to 1.37 FS, and each step's own |
 | ota_swing | `benches/ota_swing.py` | gain_db, swing_v, offset_mv |
 | startup | `benches/startup.sp`, `scripts/startup_post.py` | start_us |
@@ -228,7 +228,9 @@ values, where bit, bitb or a DAC control lies more than 50 mV from a rail, or
 where a far plate has other than exactly one DAC switch closed while p2d
 is high, or where the choppers are in neither or both of their states. ota_ac holds every network that either OTA passes through in a
 clock: phi1, phi1d alone, the non-overlap gap and phi2 for the first OTA, and
-phi1, the gap and phi2 for the second. Loop
+phi1, the gap and phi2 for the second. It also holds the first OTA in the
+few nanoseconds after phi2 while its output chopper is open (chop), where
+its differential loop is open and only the common-mode margin is read. Loop
 gains come from a voltage and a current injection at each break point.
 ngspice's devices are silent in a transient, so the noise figures are
 estimates from `.noise` and not a noise simulation of the clocked circuit.
