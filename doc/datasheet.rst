@@ -99,6 +99,50 @@ the rise of phi1, and the OTA settles again in phi1 before Cs2's sample ends:
      - the OTA's outp to y1n, its outn to y1p
      - cdb
 
+The chop phases keep the timing below over the corners (clock testbench, run
+G10), each edge taken at half of vdd and counted from the fall of phi2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Timing (ns)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - input chopper opens (chop_break_ns)
+     - 0.81
+     - 1.36
+     - 1.16
+     - 0.56
+     - 0.58
+   * - output chopper opens after the input chopper (chop_td_ns)
+     - 6.15
+     - 8.72
+     - 9.26
+     - 4.16
+     - 4.60
+   * - output chopper closes in the other state (chop_settle_ns)
+     - 12.01
+     - 16.58
+     - 16.68
+     - 8.65
+     - 9.47
+   * - phi1 rises (td_ns of phi2 plus its non-overlap)
+     - 12.24
+     - 17.23
+     - 18.53
+     - 8.30
+     - 9.19
+   * - chop non-overlap, the shorter of both choppers (chop_nonoverlap_ns)
+     - 5.05
+     - 6.49
+     - 6.25
+     - 3.93
+     - 4.29
+
 The chop pin selects the mode. With chop high (the mode of every row in
 this manual) the choppers swap every clock. With chop low the divider stays
 in its straight state from the next fall of phi2 on (plain mode), and the
@@ -251,9 +295,10 @@ The sign-off corners are these:
 Results
 -------
 
-The figures below come from run G5, the whole CI on a clean clone (README,
-Runs). The first thirteen rows are the specification's, and the clock and
-comparator rows are the project's own. A row judged at fewer corners shows
+The figures below come from run G10, the whole CI on a clean clone (README,
+Runs), with the first integrator chopped in every row but dc_mean_plain. The
+first thirteen rows are the specification's, and the clock, comparator and
+chopper rows are the project's own. A row judged at fewer corners shows
 n/a at the others, and each figure is in the unit of its limit. dc_mean gives
 the worst of the three DC inputs at each corner. The source column names what
 was simulated. Extraction means the merged extraction of the drawn OTA in
@@ -275,7 +320,7 @@ model of errors and noise with its parameters simulated at the same corner.
      - Source
    * - dc_mean_typical
      - at most 2 % FS
-     - 0.0158
+     - 0.0000
      - n/a
      - n/a
      - n/a
@@ -283,63 +328,63 @@ model of errors and noise with its parameters simulated at the same corner.
      - extraction
    * - dc_mean
      - at most 2 % FS
+     - 0.0000
      - 0.0158
      - 0.0158
      - 0.0316
-     - 0.0474
-     - 0.0316
+     - 0.0158
      - extraction
    * - ota_gain
      - at least 60 dB
-     - 67.11
-     - 66.65
-     - 66.51
-     - 67.22
+     - 67.07
+     - 66.64
+     - 66.27
+     - 67.23
      - 67.28
      - extraction
    * - phase_margin_differential
      - at least 45 deg
-     - 58.72
-     - 59.29
-     - 58.49
-     - 56.62
-     - 55.36
+     - 59.61
+     - 58.79
+     - 58.95
+     - 58.66
+     - 57.87
      - extraction
    * - phase_margin_common_mode
      - at least 45 deg
-     - 72.03
-     - 75.68
-     - 70.29
-     - 74.58
-     - 70.17
+     - 72.94
+     - 76.16
+     - 71.32
+     - 75.29
+     - 71.34
      - extraction
    * - settling
      - at most 0.1 %
      - n/a
-     - 0.00032
-     - 0.00040
+     - 0.00435
+     - 0.00265
      - n/a
      - n/a
      - extraction
    * - ota_gain_mismatch
      - at least 54 dB in 40 samples
      - n/a
-     - 65.79
+     - 65.13
      - n/a
      - n/a
      - n/a
      - extraction
    * - sndr
      - at least 74 dB
-     - 81.06
-     - 83.36
-     - 80.31
-     - 82.32
-     - 79.28
+     - 83.77
+     - 86.12
+     - 82.87
+     - 84.92
+     - 81.90
      - model
    * - power
      - at most 450 uW
-     - 186.7
+     - 188.2
      - n/a
      - n/a
      - n/a
@@ -347,67 +392,102 @@ model of errors and noise with its parameters simulated at the same corner.
      - extraction
    * - model_agreement
      - at most 1 % FS
-     - 0.0474
-     - 0
+     - 0.0000
+     - 0.0000
      - 0.0158
      - 0.0474
-     - 0
-     - model and extraction
+     - 0.0000
+     - extraction and model
    * - startup
      - at most 32 us
-     - 6.0
-     - 1.0
-     - 4.0
-     - 7.5
-     - 6.0
+     - 6.00
+     - 0.99
+     - 5.02
+     - 7.50
+     - 6.00
      - extraction
    * - sndr_stretch
-     - at least 80 dB (stretch)
-     - 81.06
-     - 83.36
-     - 80.31
-     - 82.32
-     - 79.28
+     - at least 80 dB
+     - 83.77
+     - 86.12
+     - 82.87
+     - 84.92
+     - 81.90
      - model
    * - input_noise
-     - at most 60 nV/rtHz (stretch)
-     - 107.6
+     - at most 60 nV/rtHz
+     - 107.4
      - 85.5
-     - 117.8
-     - 92.3
-     - 125.9
-     - extraction
+     - 117.5
+     - 92.0
+     - 125.4
+     - extraction, .noise
    * - clock_delay
      - 2 to 10 ns
      - 4.43
-     - 6.25
-     - 6.72
-     - 2.98
-     - 3.25
+     - 6.23
+     - 6.69
+     - 3.00
+     - 3.26
      - schematic
    * - clock_nonoverlap
      - 3 to 20 ns
-     - 7.49
+     - 7.50
      - 10.59
-     - 11.32
+     - 11.31
      - 5.09
-     - 5.65
+     - 5.66
      - schematic
    * - comparator_hysteresis
      - at most 5 mV
-     - 0.063
-     - 0.064
-     - 0.064
-     - 0.062
-     - 0.062
+     - 0.0031
+     - 0.0032
+     - 0.0032
+     - 0.0031
+     - 0.0031
      - schematic
+   * - chop_nonoverlap
+     - 3 to 20 ns
+     - 5.05
+     - 6.49
+     - 6.25
+     - 3.93
+     - 4.29
+     - schematic
+   * - chopper_offset
+     - at most 0.1 % FS
+     - 0.00044
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - extraction
+   * - chopper_offset_mismatch
+     - at most 0.1 % FS in 4 samples
+     - n/a
+     - 0.0709
+     - n/a
+     - n/a
+     - n/a
+     - extraction
+   * - dc_mean_plain
+     - at most 2 % FS
+     - 0.0000
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - extraction
 
 Every binding row is met at every corner. Of the stretch rows, sndr_stretch
-misses 80 dB at ff_hot alone, and input_noise is missed at every corner. At
-tt the loop errs by 0, 0 and 0.0158 % FS at xin = -0.5, 0 and +0.5. Every row
-also held at the four crossings of the ranges (ff_hot_low_supply,
-ff_cold_low_supply, ss_hot_low_rc and ff_cold_high_rc) in runs K and K2, whose
-figures are in Crossings of the operating ranges.
+is met at every corner since the first integrator is chopped, and input_noise
+is missed at every corner. At tt the loop errs by 0 % FS at xin = -0.5, 0 and
++0.5, and by 0 % FS at +0.5 with chop low. Before the chopper, every row also
+held at the four crossings of the ranges (ff_hot_low_supply,
+ff_cold_low_supply, ss_hot_low_rc and ff_cold_high_rc) in runs K and K2,
+whose figures are in Crossings of the operating ranges. With the chopper the
+clock, chopper, ota_ac, settling and startup testbenches were run there again
+(run K3), and the loop was not.
 
 Model
 -----
@@ -466,7 +546,7 @@ over four noise seeds. The agreement row compares the windowed mean of the
 loop on transistors at xin = 0.5 with the model's over the same window, with
 the model's parameters from the same corner.
 
-The parameters and figures of run G5 (model and agreement benches):
+The parameters and figures of run G10 (model and agreement benches):
 
 .. list-table::
    :header-rows: 1
@@ -478,12 +558,12 @@ The parameters and figures of run G5 (model and agreement benches):
      - ss_hot
      - ff_cold
      - ff_hot
-   * - sndr_db (dB)
-     - 81.06
-     - 83.36
-     - 80.31
-     - 82.32
-     - 79.28
+   * - sndr_db chopped, plain (dB)
+     - 83.77, 81.44
+     - 86.12, 83.55
+     - 82.87, 80.74
+     - 84.92, 82.60
+     - 81.90, 79.87
    * - k1, k2
      - 0.5, 0.5
      - 0.5, 0.5
@@ -491,72 +571,88 @@ The parameters and figures of run G5 (model and agreement benches):
      - 0.5, 0.5
      - 0.5, 0.5
    * - kT/C a clock, ktc_v2 (V^2)
-     - 8.29e-9
-     - 5.34e-9
-     - 9.74e-9
-     - 6.85e-9
-     - 1.25e-8
-   * - OTA gain taken (dB)
-     - 67.03
-     - 66.52
-     - 65.75
-     - 67.21
-     - 67.20
+     - 8.29e-09
+     - 5.34e-09
+     - 9.74e-09
+     - 6.85e-09
+     - 1.25e-08
+   * - OTA gain taken, first and second (dB)
+     - 66.98, 66.98
+     - 66.39, 66.39
+     - 65.86, 65.86
+     - 67.17, 67.17
+     - 67.12, 67.12
    * - settling error (%)
-     - 0.00036
-     - 0.00032
-     - 0.00040
-     - 0.00009
-     - 0.00013
+     - 0.00261
+     - 0.00435
+     - 0.00265
+     - 0.00212
+     - 0.00201
    * - swing_v, clip (V)
-     - 1.086
-     - 0.856
-     - 0.696
-     - at least 1.229
-     - 0.981
+     - 1.083
+     - 0.855
+     - 0.705
+     - at least 1.328
+     - 0.986
    * - white floor (nV/rtHz)
-     - 35.48
-     - 24.65
-     - 43.20
-     - 26.11
-     - 45.38
+     - 35.46
+     - 24.87
+     - 43.26
+     - 26.06
+     - 45.23
    * - flicker_k (V^2)
-     - 1.16e-11
-     - 7.46e-12
-     - 1.35e-11
-     - 8.75e-12
-     - 1.56e-11
+     - 1.31e-11
+     - 8.43e-12
+     - 1.53e-11
+     - 9.97e-12
+     - 1.76e-11
    * - noise bandwidth (MHz)
-     - 15.27
-     - 16.10
-     - 12.46
-     - 19.61
-     - 14.82
+     - 10.73
+     - 11.58
+     - 8.82
+     - 13.57
+     - 10.05
    * - comparator offset, hysteresis (mV)
-     - 0.000, 0.063
-     - 0.000, 0.064
-     - 0.000, 0.064
-     - 0.000, 0.062
-     - 0.000, 0.062
+     - 0.000, 0.0031
+     - 0.000, 0.0032
+     - 0.000, 0.0032
+     - 0.000, 0.0031
+     - 0.000, 0.0031
+   * - in-band shares chopped: white, 1/f, kT/C (%)
+     - 61.9, 0.06, 38.0
+     - 57.3, 0.07, 42.7
+     - 62.9, 0.06, 37.1
+     - 57.3, 0.06, 42.6
+     - 62.1, 0.05, 37.8
+   * - in-band shares plain: white, 1/f, kT/C (%)
+     - 36.3, 41.3, 22.3
+     - 32.0, 44.1, 23.9
+     - 37.5, 40.5, 22.1
+     - 33.2, 42.0, 24.7
+     - 38.3, 38.4, 23.3
    * - agreement, transistors against model at xin = 0.5
+     - 0.5, 0.5
+     - 0.499842, 0.499842
+     - 0.500158, 0.5
      - 0.500158, 0.499684
      - 0.5, 0.5
-     - 0.499684, 0.499842
-     - 0.500158, 0.499684
-     - 0.499684, 0.499684
 
 At ff_cold the OTA keeps more than 54 dB of incremental gain to the end of
 the swing walk, so the walk's end stands for swing_v as a lower bound. In the
 loop the first integrator swings about +-0.55 V, so no corner's clip is
 reached with a -6 dBFS input. The OTA and comparator offsets are those of
 nominal devices. The noise figures are estimates from ``.noise`` at the held
-operating point, because ngspice's devices are silent in a transient. In band
-at tt, kT/C gives 3.2e-11 V^2, the sampled white noise 7.5e-11 V^2 and the
-1/f noise about 4.8e-11 V^2 from bin 2 up, which together set the SNDR near
-81 dB rather than the 86.7 dB that kT/C alone allows at 125 C.
+operating point, because ngspice's devices are silent in a transient.
+Chopped, the OTA's 1/f noise lies at fs/2 and its in-band share falls from
+38 to 44% to under 0.1%, which lifts the SNDR by 2.0 to 2.6 dB over the
+corners. The sampled white noise and kT/C then set the SNDR, at 81.9 to
+86.1 dB against the 86.7 dB that kT/C alone allows at 125 C. The model leaves
+out the charge-partition noise that the input chopper freezes on the summing
+nodes each time it opens, estimated at 12 to 40% of the kT/C power (Design
+review).
 
 ``make datasheet`` regenerates the plots of this manual from a named sign-off
-run with ``scripts/datasheet_plots.py``. Those below come from run G5.
+run with ``scripts/datasheet_plots.py``. Those below come from run G10.
 
 .. image:: sndr_level.png
 
@@ -571,7 +667,7 @@ Model output spectrum for the -6 dBFS sine at the same two corners.
 Power and start-up
 ------------------
 
-The modulator draws 186.7 uW at tt and 1.8 V with xin = 0 (run G5), taken as
+The modulator draws 188.2 uW at tt and 1.8 V with xin = 0 (run G10), taken as
 vdd times the mean supply current over the last 224 clocks. The figure
 includes the 10 uA bias current, which the testbench draws from the same
 supply.
@@ -1252,35 +1348,49 @@ Matching
    * - first OTA gain at 1 Vpp (ota_gain_mismatch)
      - ss_cold
      - 40
-     - 65.62 to 67.20 dB, the lowest in sample 28
-     - G8
-   * - first OTA input offset
+     - 65.13 to 67.64 dB, the lowest in sample 5
+     - G10
+   * - first OTA input offset, at its own terminals
      - ss_cold
      - 40
-     - mean 0.12 mV, standard deviation 2.38 mV, -5.45 to +4.89 mV
-     - G8
+     - mean -0.03 mV, standard deviation 2.31 mV, -4.49 to +4.06 mV
+     - G10
+   * - first integrator offset, chopped (chopper_offset_mismatch)
+     - ss_cold
+     - 4
+     - 0.0044 to 0.0709 % FS, the largest in sample 1
+     - G10
+   * - first integrator offset, plain (the same testbench, chop low)
+     - ss_cold
+     - 4
+     - 0.442 to 0.834 % FS
+     - G10
    * - comparator input offset
      - tt
      - 40
      - mean 0.03 mV, standard deviation 11.17 mV, -31.0 mV (sample 21) to
        +19.0 mV (sample 3)
      - MM
-   * - first integrator settling error, inward steps alone
+   * - first integrator settling error, inward and outward steps, chopped
      - ss_cold
      - 5
-     - 0.00026 to 0.00169 %
-     - MM
-   * - first integrator settling error, inward and outward steps
-     - ss_cold
-     - 5
-     - 0.00047 to 0.0019 %, the largest in sample 2
-     - MM2
-   * - loop offset: windowed mean at xin = 0 (loop_offset)
+     - 0.0039 to 0.0080 %, the largest in sample 4
+     - MM3
+   * - loop offset, plain: windowed mean at xin = 0 with chop low
+       (loop_offset_plain)
      - ss_cold
      - 8
-     - mean +0.11 % FS, standard deviation 0.75 % FS, -1.343 % FS
-       (sample 7) to +1.201 % FS (sample 3)
-     - MM2
+     - mean -0.17 % FS, standard deviation 0.38 % FS, -0.695 % FS
+       (sample 4) to +0.284 % FS (sample 8)
+     - MM3
+   * - loop offset, chopped: windowed mean at xin = 0 (loop_offset)
+     - ss_cold
+     - 8
+     - 0 in samples 1, 2, 3 and 7, +0.0158 % FS in sample 4, -1.72 % FS in
+       sample 8 (one idle-pattern slip at the window's centre), and no
+       figure in samples 5 and 6 (a start-up decision against the run's
+       threshold)
+     - MM3
    * - first integrator settling error
      - each crossing
      - 5
@@ -1290,15 +1400,26 @@ Matching
 The samples are fixed-seed draws of the kit's mismatch models, and the swing
 of the OTA samples is given under Swing at 1.6 V. The first OTA's offset is
 the differential input at zero output in its clocked integrator. The model
-takes it as an offset of the input, where the widest sample, 5.45 mV, is
-1.4% FS (run G8; 5.29 mV in run G5, before the input pairs were netlisted
-with the eight fingers that are drawn). The loop itself ran at ss_cold, xin = 0, in 8 samples (run MM2,
-``make mismatch``): the windowed means lie between -1.343 and +1.201 % FS
-(+0.300, +0.158, +1.201, +0.585, +0.269, -0.506, -1.343 and +0.221 % FS in
-samples 1 to 8), a standard deviation of 0.75 % FS against the 0.60 % FS that
-the first OTA's 2.38 mV (run G8) gives alone. Every decision agreed with its
-comparator's input against one threshold per sample, and those thresholds
-span -14.3 to +13.4 mV. The dc_mean rows are judged on nominal devices. The comparator's offset appears at y2, where both
+takes it as an offset of the input, where the widest sample, 4.49 mV, is
+1.1% FS (run G10). The swing walk reads it at the OTA's own terminals, inside
+the choppers, so it is the OTA's offset in either mode. With the choppers the OTA's offset
+reaches the loop at fs/2, and the model multiplies it by the chop sequence.
+
+The loop itself ran at ss_cold, xin = 0, chopped and plain over the same 8
+samples (run MM3, ``make mismatch``). Plain, the windowed means lie between
+-0.695 and +0.284 % FS. Chopped, five samples read 0 or +0.0158 % FS, the
+window's two smallest steps. At xin = 0 the chopped loop sits in its idle
+pattern (+ + - -) and slips a few times a run, and one slip of two bits at the
+centre of the triangular window weighs 1.77 % FS. Sample 8 caught such a slip
+and read -1.72 % FS. One 256-clock run therefore resolves the chopped offset
+only as far as the slips it happens to catch. Samples 5 and 6 gave no figure,
+because their first decision after the start, taken on 0.03 mV as the output
+chopper closed for the first time, disagreed with the threshold that every
+later decision of the run follows. The aim of 0.05 % FS in every chopped
+sample is therefore not shown, and the chopper testbench gives the offset of
+the first integrator itself (table above). Every decision of the other runs agreed
+with its comparator's input against one threshold per sample, and those
+thresholds span -12.5 to +13.7 mV. The dc_mean rows are judged on nominal devices. The comparator's offset appears at y2, where both
 integrators shape it, and no row judges it. Its testbench ramps the input over
 +-40 mV at 2 mV a clock, and the up and down trip points of every sample lie
 within 3.3 mV of each other.
@@ -1326,15 +1447,41 @@ from 30 Hz to 2 kHz. The excess falls as about f^-1.16 there, so a fit to its
 shape would leave part of the band's 1/f power out. The figures at each
 corner are in the results table and in the model's table.
 
-In run G6 the density at 1 kHz spans 85.5 to 125.9 nV/rtHz over the corners,
-the highest at ff_hot. At 1 kHz it is 1/f noise, most of it from the
-recycling mirrors, but the band's noise is not: the model bench divides the
-in-band noise into the OTA's white noise as every clock samples it, 1/f
-noise and kT/C, and at ff_hot in run G6 these are 42.2, 36.1 and 21.7%. The
-sampled white noise scales as kT over the first OTA's effective load in phi2
-and is the larger lever for the 80 dB stretch row, while chopping the first
-integrator would remove the 1/f part. The 60 nV/rtHz stretch row is not
-reached (Design notes, OTA noise and margin).
+In run G10 the density at 1 kHz spans 85.5 to 125.4 nV/rtHz over the
+corners, the highest at ff_hot. At 1 kHz it is 1/f noise, most of it from the
+recycling mirrors. The OTA is the same in both modes, so ``.noise`` gives the
+same density chopped or plain. In the loop the choppers move the 1/f part to
+fs/2, and the model bench divides the in-band noise into the OTA's white
+noise as every clock samples it, 1/f noise and kT/C in both modes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - In-band share (%)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - chopped: white, 1/f, kT/C
+     - 61.9, 0.06, 38.0
+     - 57.3, 0.07, 42.7
+     - 62.9, 0.06, 37.1
+     - 57.3, 0.06, 42.6
+     - 62.1, 0.05, 37.8
+   * - plain: white, 1/f, kT/C
+     - 36.3, 41.3, 22.3
+     - 32.0, 44.1, 23.9
+     - 37.5, 40.5, 22.1
+     - 33.2, 42.0, 24.7
+     - 38.3, 38.4, 23.3
+
+The density row judges the OTA's input noise at 1 kHz as ``.noise`` gives it,
+which chopping does not change, and the 60 nV/rtHz stretch row is not reached
+(Design notes, OTA noise and margin). The sampled white noise scales as kT
+over the first OTA's effective load in phi2 and is now the larger part of the
+band's noise.
 
 .. image:: noise.png
 
@@ -1349,26 +1496,29 @@ After the CMFB settles with y1 near 0, three large steps (u = 1 FS against
 v = -1) take the output to about +1.2 V differential, past the usable swing.
 It then walks down to about -1.4 V, in 45 mV steps (u = 0.775 FS against
 v = +1) beyond +-0.65 V, where the swing is found, and in 90 mV steps
-(u = 0.55 FS) between, and the OTA's differential input is read at the end of
-every phi2.
+(u = 0.55 FS) between, and the OTA's own differential input and output,
+inside the choppers, are read at the end of every phi2. Chopped, the OTA's
+output takes y1 and -y1 on alternate clocks, so the walk's samples cover both
+sides of the OTA's transfer at once.
 The gain (ota_gain_mismatch) is 1 V over the input change between +-0.5 V of
 output. The incremental gain at each sample comes from a straight
 line through it and its neighbours, and swing_v is the smaller of the two
 output magnitudes at which it first falls below 54 dB, walking outward from
 zero. The testbench fails a run below 0.55 V, the swing that the loop needs.
 
-At ss_cold (1.6 V, -55 C) swing_v spans 0.809 to 0.897 V over the 40 mismatch
-samples of run G8. Without mismatch, the model bench of the same run gave
-0.707 V at ss_hot, the other corner at 1.6 V, 0.857 V at ss_cold, 1.086 V at
-tt and 0.984 V at ff_hot. At ff_cold the gain stays above 54 dB to the end of
-the walk (1.23 V), so the swing bench cannot place swing_v there, and the
-model bench takes the walk's end as a lower bound. That corner is not one of
-the mismatch row's, and the mismatch samples ran at ss_cold alone.
+At ss_cold (1.6 V, -55 C) swing_v spans 0.778 to 0.904 V over the 40 mismatch
+samples of run G10. Without mismatch, the model bench of the same run gave
+0.705 V at ss_hot, the other corner at 1.6 V, 0.855 V at ss_cold, 1.083 V at
+tt and 0.986 V at ff_hot. At ff_cold the gain stays above 54 dB to the end of
+the walk (1.33 V), so the model bench takes the walk's end as a lower bound.
+That corner is not one of the mismatch row's, and the mismatch samples ran at
+ss_cold alone.
 
 Not covered
 -----------
 
-No loop run with mismatch samples and no capacitor-mismatch simulation was
-made, and the model takes nominal offsets. Only the OTA is drawn, and every
+No capacitor-mismatch simulation was made, and the model takes nominal
+offsets. The loop ran with mismatch samples only at ss_cold and xin = 0
+(Matching). Only the OTA is drawn, and every
 other block is judged on its schematic with estimated wire loads. The noise
 figures are estimates from ``.noise`` at held operating points.

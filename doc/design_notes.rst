@@ -677,7 +677,7 @@ Chopper
 -------
 
 The runs named here are ``signoff sim signoff/vesdm2.toml BENCH --corner C``
-on the schematic OTA, made while the chopper was built (runs H1 to H9).
+on the extracted OTA, made while the chopper was built (runs H1 to H17).
 
 Output chopper opening with the input chopper
    In the first cut both choppers switched on one pair of phases. The chopper
@@ -707,4 +707,55 @@ Cost of the chopped loop
    against 114150), 31% more rejected time points, and 30% more load time
    for each iteration. The whole 256-clock loop_dc run at tt took 466 CPU-s
    (run H4) against 280 to 315 in run G9. The divider's phase buffers were
-   cut from two stages to one, which saved 16 devices.
+   cut from two stages to one, which saved 16 devices. In the whole CI a
+   loop_dc run took 423 to 489 CPU-s beside seven other runs, and the CI
+   298.5 CPU-minutes against 171.6 before the chopper (runs G10 and G8).
+   Nothing else was found that cuts the cost without loosening the decision
+   window or the tolerances that the loop deck was validated with, and the
+   figure stands in signoff/pending as cpu_budget.
+
+Margin with the choppers in the loop
+   The choppers put about 100 ohm (at the 0.5 V summing nodes) and 0.4 to
+   1.35 kohm (at the outputs) in series with the first OTA. The output
+   chopper's resistance between the OTA's own output and Ci1 acts as a lead
+   resistor in the hold networks, and the first OTA's margin in the gap rose
+   from 53.48 degrees at ff_hot (run G8) to 58.79 to 61.23 degrees over the
+   corners (run G10). The second OTA's gap, unchanged, is now the lowest
+   network at 57.87 degrees (ff_hot).
+
+Chopper bench reading the integrator's leak
+   With the input at zero and the DAC alternating, y1 toggled between its
+   start and 0.2 V below it, and the leak of the first integrator, about
+   (k1 + 2 Cin/Ci1)/A a clock when chopped, turned that mean of -0.1 V into
+   a drift of the same size as the offset that the bench reads: 0.019% FS at
+   ss_cold without mismatch (run H10). Half a step of input in the first
+   clock now centres y1 on its start, and the bench prints the mean of y1.
+   It then read 0.00044% FS at tt and 0.0040% FS at ss_cold, with y1's mean
+   at 7.8 and 0.25 mV (run H12). The DAC step that refers the drift to the
+   input is read from the plain run, because the chopped y1 carries the
+   offset at fs/2 in step with the DAC.
+
+Chopper bench against a tight run
+   One mismatch sample at ss_cold was run again at reltol 1e-5 and chgtol
+   1e-15. It read 0.0396% FS chopped and 0.6021% FS plain, against 0.0405
+   and 0.6012% FS at the bench's own settings (run H15, on the bench before
+   the half step). The bench's settings resolve its figure to about
+   0.001% FS.
+
+Loop offset over mismatch, chopped
+   ``make mismatch`` ran the loop at ss_cold, xin = 0, chopped and plain over
+   the same 8 samples (run MM3). Plain, the windowed means lie 0.13 to
+   0.70% FS from zero, as the first OTA's offset sets them. Chopped, five
+   samples read 0 or 0.0158% FS, the window's two smallest steps. Sample 8
+   read -1.72% FS: with the offset chopped away the loop sits in its idle
+   pattern (+ + - -) with slips a few times a run, and one slip of two bits
+   fell at the centre of the triangular window, whose weight there is 112 of
+   12656. The bits outside the slips agree with a mean of zero, so one
+   256-clock run at xin = 0 does not resolve the chopped offset better than
+   the slip that it happens to catch. Samples 5 and 6 failed the check that
+   one threshold explains every decision. In both the only decision against
+   the run's threshold is the first one after the start (clock 1), taken on
+   0.03 mV while the output chopper closed at the rise of phi1 for the first
+   time, and in plain mode the same samples decided that clock as their
+   threshold says. Neither was repaired. Both stand in signoff/pending as
+   loop_offset_chopped.

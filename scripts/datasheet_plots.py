@@ -30,7 +30,7 @@ from model.parameters import CLOCK_HZ, ModelError, Parameters  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TYPICAL = "tt"
-NETWORKS = ("first_phi1", "first_phi2", "second_phi1", "second_phi2")
+NETWORKS = ("first_phi1", "first_phi1d", "first_gap", "first_phi2", "second_phi1", "second_gap", "second_phi2")
 MODEL_FIELDS = tuple(field.name for field in dataclasses.fields(Parameters))
 
 # input levels of the SNDR curve, and the -6 dBFS of the sndr row beside them

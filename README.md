@@ -28,45 +28,59 @@ predicts the SNDR at each corner from block simulations at that corner, and
 
 ## Results
 
-The figures below come from run G8, the whole CI on a clean clone of commit
-d739299 (README, Runs). The OTA
-rows are judged on the extracted OTA (signoff's table words every row "on
-the schematic" in this configuration, where only the OTA has a layout), the
-others on transistors with the extracted OTA in both integrators, and the
-clock generator and comparator on their schematics, and the sndr rows on the
-model with its parameters simulated at each corner.
+The figures below come from run G10, the whole CI on a clean clone of commit
+3035e42 (README, Runs), with the first integrator chopped as in every row
+but dc_mean_plain. The OTA rows are judged on the extracted OTA (signoff's
+table words every row "on the schematic" in this configuration, where only
+the OTA has a layout), the loop rows on transistors with the extracted OTA in
+both integrators and every other block on its schematic, the clock generator,
+chop divider, chopper and comparator rows on their schematics with the
+extracted OTA where the bench has one, and the sndr rows on the model with its
+parameters simulated at each corner.
 
 | Row | Limit | Figures | Runs | Status |
 |---|---|---|---|---|
-| dc_mean_typical | at most 2 % FS | 0.0158 % FS at tt (0.0158 % FS at each of xin = -0.5, 0 and 0.5) | G8 | met |
-| dc_mean | at most 2 % FS | 0 to 0.0316 % FS over the five corners and three inputs, worst at ss_hot and ff_cold, xin = 0.5, and ff_hot, xin = -0.5 | G8 | met |
-| ota_gain | at least 60 dB | 66.35 dB at ss_hot, 66.35 to 67.28 dB over the corners | G8 | met on the extraction |
-| phase_margin_differential | at least 45 deg | 53.48 deg at ff_hot (the first OTA in the gap), 53.48 to 56.76 deg over the corners, every network | G8 | met on the extraction |
-| phase_margin_common_mode | at least 45 deg | 71.31 deg at ss_hot, 71.31 to 76.16 deg over the corners, every network | G8 | met on the extraction |
-| settling | at most 0.1 % | 0.00077 % at ss_cold (0.00073 at ss_hot), the worst of two inward and two outward steps | G8 | met on the extraction |
-| ota_gain_mismatch | at least 54 dB | 65.62 dB in sample 28 of 40 at ss_cold (65.62 to 67.20) | G8 | met on the extraction |
-| sndr | at least 74 dB | 79.55 dB at ff_hot, 79.55 to 83.47 dB over the corners | G8 | met on the model |
-| power | at most 450 uW | 186.7 uW at tt, xin = 0 | G8 | met |
-| model_agreement | at most 1 % FS | 0.0632 % FS at ff_cold, 0.0158 to 0.0632 % FS over the corners at xin = 0.5 | G8 | met |
-| startup | at most 32 us | 7.5 us at ff_cold (1.0 to 7.5) | G8 | met |
-| sndr_stretch | at least 80 dB | 79.55 dB at ff_hot, 80.46 dB or more elsewhere | G8 | stretch, missed at ff_hot |
-| input_noise | at most 60 nV/rtHz | 125.9 nV/rtHz at ff_hot (85.5 to 125.9) | G8 | stretch, missed |
-| clock_delay | 2 to 10 ns | 3.01 (ff_cold) to 6.72 ns (ss_hot) | G8 | met at every corner |
-| clock_nonoverlap | 3 to 20 ns | 5.08 (ff_cold) to 11.31 ns (ss_hot) | G8 | met at every corner |
-| comparator_hysteresis | at most 5 mV | 0.0031 to 0.0032 mV, read in 5 uV steps, so an upper bound | G8 | met at every corner |
+| dc_mean_typical | at most 2 % FS | 0 % FS at tt, at each of xin = -0.5, 0 and 0.5 | G10 | met |
+| dc_mean | at most 2 % FS | 0 to 0.0316 % FS over the five corners and three inputs, worst at ff_cold, xin = -0.5 | G10 | met |
+| ota_gain | at least 60 dB | 66.27 dB at ss_hot, 66.27 to 67.28 dB over the corners | G10 | met on the extraction |
+| phase_margin_differential | at least 45 deg | 57.87 deg at ff_hot (the second OTA in the gap), 57.87 to 59.61 deg over the corners, every network | G10 | met on the extraction |
+| phase_margin_common_mode | at least 45 deg | 71.32 deg at ss_hot, 71.32 to 76.16 deg over the corners, every network, the first OTA's chop network 81.65 to 84.64 deg | G10 | met on the extraction |
+| settling | at most 0.1 % | 0.0043 % at ss_cold (0.0027 at ss_hot), the worst of two inward and two outward steps | G10 | met on the extraction |
+| ota_gain_mismatch | at least 54 dB | 65.13 dB in sample 5 of 40 at ss_cold (65.13 to 67.64) | G10 | met on the extraction |
+| sndr | at least 74 dB | 81.90 dB at ff_hot, 81.90 to 86.12 dB over the corners | G10 | met on the model |
+| power | at most 450 uW | 188.2 uW at tt, xin = 0 | G10 | met |
+| model_agreement | at most 1 % FS | 0.0474 % FS at ff_cold, 0 to 0.0474 % FS over the corners at xin = 0.5 | G10 | met |
+| startup | at most 32 us | 7.5 us at ff_cold (1.0 to 7.5) | G10 | met |
+| sndr_stretch | at least 80 dB | 81.90 dB at ff_hot, 81.90 to 86.12 dB over the corners | G10 | stretch, met at every corner |
+| input_noise | at most 60 nV/rtHz | 125.4 nV/rtHz at ff_hot (85.5 to 125.4) | G10 | stretch, missed |
+| clock_delay | 2 to 10 ns | 3.00 (ff_cold) to 6.70 ns (ss_hot) | G10 | met at every corner |
+| clock_nonoverlap | 3 to 20 ns | 5.09 (ff_cold) to 11.31 ns (ss_hot) | G10 | met at every corner |
+| comparator_hysteresis | at most 5 mV | 0.0031 to 0.0032 mV, read in 5 uV steps, so an upper bound | G10 | met at every corner |
+| chop_nonoverlap | 3 to 20 ns | 3.93 (ff_cold) to 6.49 ns (ss_cold), the shorter of the input and output choppers' | G10 | met at every corner |
+| chopper_offset | at most 0.1 % FS | 0.00044 % FS at tt | G10 | met |
+| chopper_offset_mismatch | at most 0.1 % FS | 0.0044 to 0.0709 % FS in 4 samples at ss_cold (plain: 0.442 to 0.834 % FS) | G10 | met |
+| dc_mean_plain | at most 2 % FS | 0 % FS at tt, xin = 0.5, chop low | G10 | met |
+
+The last four rows are the project's own for the chopper. The stuck chop
+divider (`tests/faults/chop_divider_stuck.patch`) is caught by
+chopper_offset_mismatch with 0.449 to 0.822 % FS in all four samples, and
+the Cs1 unit slip by sndr with -16.39 dB at every corner (run G10).
 
 Every transistor row also held at the four crossings of the ranges (run K2,
-in `doc/crossings.rst`, where the model was not run). The matching figures
-come from runs G8, MM and MM2:
+in `doc/crossings.rst`, where the model was not run), on the netlists before
+the chopper; the crossings were not run again. The matching figures come from
+runs G10, MM and MM3:
 
 | Figure | Samples | Mean | Standard deviation | Range | Run |
 |---|---|---|---|---|---|
-| first OTA input offset, ss_cold | 40 | 0.12 mV | 2.38 mV | -5.45 to +4.89 mV | G8 |
-| first OTA swing_v, ss_cold | 40 | | | 0.809 to 0.897 V | G8 |
+| first OTA input offset, ss_cold | 40 | -0.03 mV | 2.31 mV | -4.49 to +4.06 mV | G10 |
+| first OTA swing_v, ss_cold | 40 | | | 0.778 to 0.904 V | G10 |
+| first-integrator offset, chopped (chopper bench), ss_cold | 4 | | | 0.0044 to 0.0709 % FS | G10 |
+| first-integrator offset, plain (chopper bench), ss_cold | 4 | | | 0.442 to 0.834 % FS | G10 |
 | comparator input offset, tt | 40 | 0.03 mV | 11.17 mV | -31.0 to +19.0 mV | MM |
-| first-integrator settling error, ss_cold | 5 | | | 0.00026 to 0.00169 % | MM |
-| first-integrator settling error with the outward steps, ss_cold | 5 | | | 0.00047 to 0.0019 % | MM2 |
-| loop offset (windowed mean at xin = 0), ss_cold | 8 | +0.11 % FS | 0.75 % FS | -1.343 to +1.201 % FS | MM2 |
+| first-integrator settling error, chopped, ss_cold | 5 | | | 0.0039 to 0.0080 % | MM3 |
+| loop offset, plain (windowed mean at xin = 0, chop low), ss_cold | 8 | -0.17 % FS | 0.38 % FS | -0.695 to +0.284 % FS | MM3 |
+| loop offset, chopped (windowed mean at xin = 0), ss_cold | 8 | | | 0 in four samples, +0.0158 % FS in one, -1.72 % FS in sample 8 (one idle-pattern slip at the window's centre), no figure in samples 5 and 6 (a start-up decision against the run's threshold) | MM3 |
 
 Runs:
 
@@ -80,6 +94,11 @@ Runs:
 | G6 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit bcee1d6 (loop deck at chgtol 1e-13, the gap networks with the first integrator's 0.2 pF load, wire loads, the noise shares, the threshold check, the swing walk at chgtol 3e-13): pytest 263 passed; `SIGNOFF PASS ota: 6 passed`; vesdm2 spec 14 of 14 met but `SIGNOFF FAIL vesdm2`, because under the Cs1 fault the model bench stopped at tt and ff_hot (the swing walk no longer reached zero output); exit 1, 32.0 minutes and 185.3 CPU-minutes. The swing walk was then put back to its former settings (commit after bcee1d6), and `signoff run signoff/vesdm2.toml --only faults` on a clean clone caught the fault (PASS faults 1 of 1); the whole CI was not rerun on the final commit | this machine, 2026-12-24, 8 cores |
 | G8 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit d739299 (the cheaper block benches and the loop's offset over mismatch): pytest 263 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3) and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 14 of 14, the Cs1 fault caught at every corner with -16.39 dB); exit 0, 28.0 minutes of wall time and 171.6 CPU-minutes (10,182 s user and 116 s system) | this machine, 2026-12-24, 8 cores, alone |
 | G9 | the same procedure as G8 on commit 3742a44 (documents alone changed since d739299): pytest 263 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every row's figure as in G8 (the rows' figures of values.csv compared by reading); exit 0, 27.7 minutes of wall time and 168.7 CPU-minutes (10,006 s user and 114 s system) | this machine, 2026-12-24, 8 cores, alone |
+| G10 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit 3035e42 (the chopped first integrator, its rows and fault, the chop network of ota_ac): pytest 279 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3) and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 18 of 18, faults 2 of 2); exit 0, 50.4 minutes of wall time and 298.5 CPU-minutes (17,743 s user and 166 s system) | this machine, 2026-12-24, 8 cores, beside two signoff sim runs for part of it |
+| K3 | `signoff sim sweeps/sweeps.toml clock_generator chopper ota_ac settling startup --corner ff_hot_low_supply,ff_cold_low_supply,ss_hot_low_rc,ff_cold_high_rc --samples 0 -j 7` on commit 3035e42 | this machine, 2026-12-24, beside run T4 |
+| T4 | the loop_dc decks of run G10 at xin = 0.5 at the five corners in plain ngspice with chgtol 1e-16, no bypass and a 2 ns ceiling, five at once | this machine, 2026-12-24 |
+| H1 to H17 | single benches while the chopper was built, `signoff sim signoff/vesdm2.toml BENCH --corner C` (with `--samples 4` for the chopper's samples) on the drafts between commits 6d88bb6 and 3035e42, and plain ngspice copies of their decks: H1 and H2 the chopper bench and loop_dc at tt with both choppers on one pair of phases; H3 and H4 the same with the output chopper on delayed phases (H4 466 CPU-s by `/usr/bin/time`); H5 and H6 the clock bench at the five corners with 40 and 50 um chop delays; H7 64-clock loop runs at tt with `rusage`, before and after the chopper; H8 ota_swing at ss_cold without mismatch; H9 the model bench at ff_hot; H10 and H12 the chopper bench before and after the half step; H11 the chopper bench with `tests/faults/chop_divider_stuck.patch` applied; H13 and H14 ota_ac with the chop network at the five corners; H15 one chopper sample at reltol 1e-5 and chgtol 1e-15; H16 ota_ac of `signoff/ota.toml` at ff_hot with `tests/faults/ncascode_length.patch` applied; H17 startup at ff_cold, agreement at ss_hot, settling at ss_cold and noise at tt | this machine, 2026-12-24, 8 cores, up to eight runs at once |
+| MM3 | `signoff sim sweeps/sweeps.toml loop_offset loop_offset_plain --samples 8 -j 6` and `signoff sim sweeps/sweeps.toml settling --corner ss_cold --samples 5 -j 2` (the loop and settling parts of `make mismatch`) on the cells of commit 4d02dc6, which are those of 3035e42 | this machine, 2026-12-24, beside other runs |
 | K2 | `make crossings CORES=8` on the cells and benches of commit d739299 (doc/crossings.rst) | this machine, 2026-12-24, 8 cores, beside one `make loop` |
 | K | `make crossings CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
 | Q0 | `signoff sim signoff/vesdm2.toml model ota_ac noise comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8` and `signoff sim signoff/vesdm2.toml ota_swing --corner ss_cold` (40 samples) on commit cf73f5b, the benches before they were made cheaper | this machine, 2026-12-24, 8 cores, beside other runs |
@@ -107,11 +126,20 @@ is not one of the row's.
 
 ## Open items
 
-Two figures stay unmet after their recorded attempts: the CPU time of the
-whole CI (cpu_budget, 171.6 CPU-minutes in run G8 against 160) and the loop
-deck's agreement with a tight run (loop_settings_tight, two steps or
-0.0316% FS at three of the nine corners and crossings against 0.02% FS). Each stands in `signoff/pending` with its
-reason and its best figure, and CI prints that list.
+These figures stay unmet, each in `signoff/pending` with its reason and its
+best figure, and CI prints that list:
+
+- cpu_budget: the whole CI took 298.5 CPU-minutes in run G10 against 160,
+  which no longer fits CI's 120 minutes on two cores.
+- loop_settings_tight: the loop deck's agreement with a tight run, two steps
+  or 0.0316% FS at three of the nine corners and crossings against 0.02% FS,
+  measured before the chopper.
+- loop_offset_chopped: the chopped loop's offset over 8 mismatch samples at
+  ss_cold, aimed at 0.05% FS, where one sample caught an idle-pattern slip
+  (-1.72% FS) and two failed the threshold check at their first decision.
+- held_deck_probe_nodesets: ngspice rewrites the names of the probed
+  integrator's split nets in the held decks' .nodeset lines and drops those
+  seeds.
 
 ## Setting up
 
@@ -306,31 +334,35 @@ at six of the nine corners and crossings and differ by 0.0316% FS at most,
 more than sixty times inside the row's
 2% FS (table and the reason for the spread in `doc/crossings.rst`).
 
-CPU time, from the run folders of run G8 (the whole CI on a clean clone of
-commit d739299, 171.6 CPU-minutes by `/usr/bin/time`, 28.0 minutes on eight
+CPU time, from the run folders of run G10 (the whole CI on a clean clone of
+commit 3035e42, 298.5 CPU-minutes by `/usr/bin/time`, 50.4 minutes on eight
 cores, every bench beside up to seven others). Each figure is the wall time
 of a run folder from its first to its last file, for a single-threaded
 ngspice, so it stands for that run's CPU time:
 
 | Bench | Runs in CI | Seconds a run | Seconds in all |
 |---|---|---|---|
-| loop_dc | 15 | 270 to 319 | 4427 |
-| agreement | 5 | 390 to 434 | 2069 |
-| model | 5, and 5 under the Cs1 fault | 132 to 148, 118 to 149 | 679, 657 |
-| ota_swing | 40 | 13 to 23 | 662 |
-| ota_ac | 5, 5 in the ota configuration, 5 under its fault | 53 to 62, 49 to 58, 45 to 53 | 285, 259, 248 |
-| comparator | 5 | 60 to 82 | 350 |
-| startup | 5 | 47 to 52 | 245 |
-| noise | 5 | 38 to 45 | 208 |
-| settling | 2 | 26 to 30 | 55 |
-| clock_generator | 5 | 10 to 12 | 55 |
+| loop_dc | 15 | 423 to 489 | 6795 |
+| agreement | 5 | 715 to 794 | 3712 |
+| ota_swing | 40 | 28 to 43 | 1393 |
+| model | 5, and 5 under the Cs1 fault | 213 to 268, 178 to 234 | 1155, 990 |
+| ota_ac | 5, 5 in the ota configuration, 5 under its fault | 77 to 97, 76 to 92, 67 to 89 | 424, 406, 379 |
+| startup | 5 | 67 to 95 | 423 |
+| noise | 5 | 79 to 94 | 421 |
+| comparator | 5 | 71 to 93 | 418 |
+| chopper | 5, and 4 under the stuck divider | 80 to 85, 59 to 69 | 410, 257 |
+| loop_plain | 1 | 407 | 407 |
+| clock_generator | 5 | 23 to 30 | 131 |
+| settling | 2 | 51 to 52 | 103 |
 
-The twenty loop runs (loop_dc and the agreement bench's) take about 100 of
-the 171.6 CPU-minutes, and the held decks' clocked run (32 clocks of the
-whole loop, about 40 s) another 23 over its 35 runs. The whole CI still
-exceeds the 160 CPU-minutes set for it, and the figure stands in
-`signoff/pending` as cpu_budget with the attempts made; at 171.6 CPU-minutes
-it needs about 86 minutes on two cores.
+The chopper added 114 devices and four logic edges a clock to every run that
+clocks the first integrator, and a loop run went from 270 to 319 CPU-s in
+run G8 to 423 to 489 in run G10 (design notes, Cost of the chopped loop).
+The twenty-one loop runs (loop_dc, loop_plain and the agreement bench's)
+now take about 175 of the 298.5 CPU-minutes. The whole CI exceeds the 160
+CPU-minutes set for it by almost half, and at 298.5 CPU-minutes it needs
+about 150 minutes on two cores, beyond CI's 120. The figure stands in
+`signoff/pending` as cpu_budget with the attempts made.
 
 ## Documents
 
