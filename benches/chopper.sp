@@ -18,14 +18,15 @@ set wr_vecnames
 save y1p y1n
 
 * y1 at the end of phi1, when the second integrator's sample ends, over the eight pairs of
-* clocks from clock 8 on. the drift is referred to the input by the dac's step, taken from the
-* plain run over two clocks, because the chopped y1 carries the offset at fs/2 in step with
-* the dac. the mean of y1 is printed beside it
-tran 20n 26u
+* clocks from clock 16 on, after the start-up transient, which lasts about 12 clocks at
+* ss_hot_low_rc. the drift is referred to the input by the dac's step, taken from the plain
+* run over two clocks, because the chopped y1 carries the offset at fs/2 in step with the dac.
+* the mean of y1 is printed beside it
+tran 20n 34u
 let y = v(y1p)-v(y1n)
-meas tran first find y at=8.49u
-meas tran before find y at=23.49u
-meas tran last find y at=24.49u
+meas tran first find y at=16.49u
+meas tran before find y at=31.49u
+meas tran last find y at=32.49u
 let drift = last-first
 let mean_mv = 500*(last+before)
 set chopped_drift = "$&drift"
@@ -33,12 +34,12 @@ set chopped_mean = "$&mean_mv"
 
 alterparam chop=0
 reset
-tran 20n 26u
+tran 20n 34u
 let y = v(y1p)-v(y1n)
-meas tran first find y at=8.49u
-meas tran before find y at=23.49u
-meas tran last find y at=24.49u
-meas tran after find y at=25.49u
+meas tran first find y at=16.49u
+meas tran before find y at=31.49u
+meas tran last find y at=32.49u
+meas tran after find y at=33.49u
 let step = abs(last-before)+abs(after-last)
 let offset_signed_pct = 100*$chopped_drift/8/step
 let offset_pct = abs(offset_signed_pct)

@@ -735,6 +735,31 @@ Chopper bench reading the integrator's leak
    input is read from the plain run, because the chopped y1 carries the
    offset at fs/2 in step with the DAC.
 
+Chopper bench at ss_hot_low_rc
+   At the crossings the chopper bench read 0.254% FS chopped and 0.262% FS
+   plain at ss_hot_low_rc, and at most 0.0018% FS elsewhere (run K3). The
+   same figure in both modes pointed away from the OTA: y1 was still
+   settling from the start until about clock 12 there, with 8 mV left over
+   the pair of clocks 8 and 10, and 0.001 to 0.002 mV a pair from clock 12 on
+   (H18, the same deck over 60 clocks with y1 written out). The bench had
+   been cut from clock 16 to clock 8 to save time. It now reads the drift from
+   clock 16 to clock 32 again.
+
+Residual offset over mismatch
+   With the drift read from clock 16, the chopper bench read 0.126% FS in
+   sample 1 of the four at ss_cold, against 0.0709% FS from clock 8 in run
+   G10, and 0.0059 to 0.0217% FS in the others, while plain mode read 0.44 to
+   0.83% FS in the same samples (run H19). At tt without mismatch it read
+   0.0004% FS. The residual is therefore about a seventh of the plain offset
+   in the worst sample and depends on the window, so it is not a fixed
+   offset. A DAC in the loop's idle pattern (+ + - -), which shows both chop
+   states the same levels of y1 on average, moved the largest reading to
+   sample 4 (0.121% FS) and left sample 1 at 0.016% FS (run H20), and was not
+   kept. The charge injection of the chopper switches, their mismatch, and
+   the charge that the OTA's gates carry between the summing nodes were each
+   estimated at 0.02% FS or less by hand, and the mechanism of the larger
+   readings was not found. chopper_offset_mismatch stands in signoff/pending.
+
 Chopper bench against a tight run
    One mismatch sample at ss_cold was run again at reltol 1e-5 and chgtol
    1e-15. It read 0.0396% FS chopped and 0.6021% FS plain, against 0.0405
