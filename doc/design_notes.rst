@@ -677,7 +677,7 @@ Chopper
 -------
 
 The runs named here are ``signoff sim signoff/vesdm2.toml BENCH --corner C``
-on the extracted OTA, made while the chopper was built (runs H1 to H17).
+on the extracted OTA, made while the chopper was built (runs H1 to H20).
 
 Output chopper opening with the input chopper
    In the first cut both choppers switched on one pair of phases. The chopper

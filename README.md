@@ -97,7 +97,7 @@ Runs:
 | G10 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit 3035e42 (the chopped first integrator, its rows and fault, the chop network of ota_ac): pytest 279 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3) and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 18 of 18, faults 2 of 2); exit 0, 50.4 minutes of wall time and 298.5 CPU-minutes (17,743 s user and 166 s system) | this machine, 2026-12-24, 8 cores, beside two signoff sim runs for part of it |
 | K3 | `signoff sim sweeps/sweeps.toml clock_generator chopper ota_ac settling startup --corner ff_hot_low_supply,ff_cold_low_supply,ss_hot_low_rc,ff_cold_high_rc --samples 0 -j 7` on commit 3035e42 | this machine, 2026-12-24, beside run T4 |
 | T4 | the loop_dc decks of run G10 at xin = 0.5 at the five corners in plain ngspice with chgtol 1e-16, no bypass and a 2 ns ceiling, five at once | this machine, 2026-12-24 |
-| H1 to H17 | single benches while the chopper was built, `signoff sim signoff/vesdm2.toml BENCH --corner C` (with `--samples 4` for the chopper's samples) on the drafts between commits 6d88bb6 and 3035e42, and plain ngspice copies of their decks: H1 and H2 the chopper bench and loop_dc at tt with both choppers on one pair of phases; H3 and H4 the same with the output chopper on delayed phases (H4 466 CPU-s by `/usr/bin/time`); H5 and H6 the clock bench at the five corners with 40 and 50 um chop delays; H7 64-clock loop runs at tt with `rusage`, before and after the chopper; H8 ota_swing at ss_cold without mismatch; H9 the model bench at ff_hot; H10 and H12 the chopper bench before and after the half step; H11 the chopper bench with `tests/faults/chop_divider_stuck.patch` applied; H13 and H14 ota_ac with the chop network at the five corners; H15 one chopper sample at reltol 1e-5 and chgtol 1e-15; H16 ota_ac of `signoff/ota.toml` at ff_hot with `tests/faults/ncascode_length.patch` applied; H17 startup at ff_cold, agreement at ss_hot, settling at ss_cold and noise at tt | this machine, 2026-12-24, 8 cores, up to eight runs at once |
+| H1 to H20 | single benches while the chopper was built, `signoff sim signoff/vesdm2.toml BENCH --corner C` (with `--samples 4` for the chopper's samples) on the drafts between commits 6d88bb6 and 9ce33ca, and plain ngspice copies of their decks: H1 and H2 the chopper bench and loop_dc at tt with both choppers on one pair of phases; H3 and H4 the same with the output chopper on delayed phases (H4 466 CPU-s by `/usr/bin/time`); H5 and H6 the clock bench at the five corners with 40 and 50 um chop delays; H7 64-clock loop runs at tt with `rusage`, before and after the chopper; H8 ota_swing at ss_cold without mismatch; H9 the model bench at ff_hot; H10 and H12 the chopper bench before and after the half step; H11 the chopper bench with `tests/faults/chop_divider_stuck.patch` applied; H13 and H14 ota_ac with the chop network at the five corners; H15 one chopper sample at reltol 1e-5 and chgtol 1e-15; H16 ota_ac of `signoff/ota.toml` at ff_hot with `tests/faults/ncascode_length.patch` applied; H17 startup at ff_cold, agreement at ss_hot, settling at ss_cold and noise at tt; H18 the chopper deck of run K3 at ss_hot_low_rc over 60 clocks with y1 written out; H19 and H20 the chopper bench at tt and ss_cold with 4 samples each, reading from clock 16, with the alternating DAC (H19, commit 9ce33ca) and with the DAC in the idle pattern (H20, a draft) | this machine, 2026-12-24, 8 cores, up to eight runs at once |
 | MM3 | `signoff sim sweeps/sweeps.toml loop_offset loop_offset_plain --samples 8 -j 6` and `signoff sim sweeps/sweeps.toml settling --corner ss_cold --samples 5 -j 2` (the loop and settling parts of `make mismatch`) on the cells of commit 4d02dc6, which are those of 3035e42 | this machine, 2026-12-24, beside other runs |
 | K2 | `make crossings CORES=8` on the cells and benches of commit d739299 (doc/crossings.rst) | this machine, 2026-12-24, 8 cores, beside one `make loop` |
 | K | `make crossings CORES=8` on commit f18cb25 (doc/crossings.rst) | the same machine |
@@ -131,9 +131,8 @@ best figure, and CI prints that list:
 
 - cpu_budget: the whole CI took 298.5 CPU-minutes in run G10 against 160,
   which no longer fits CI's 120 minutes on two cores.
-- loop_settings_tight: the loop deck's agreement with a tight run, two steps
-  or 0.0316% FS at three of the nine corners and crossings against 0.02% FS,
-  measured before the chopper.
+- loop_settings_tight: the chopped loop deck's agreement with a tight run,
+  0.0316% FS at ss_hot against 0.02% FS (runs G10 and T4).
 - loop_offset_chopped: the chopped loop's offset over 8 mismatch samples at
   ss_cold, aimed at 0.05% FS, where one sample caught an idle-pattern slip
   (-1.72% FS) and two failed the threshold check at their first decision.
@@ -328,11 +327,14 @@ gear with reltol 1e-4 and chgtol 1e-15, with the comparator bench's ramp in
 reltol of 1e-3.
 
 Against a tight run (chgtol 1e-16, 2 ns ceiling, no bypass) at xin = 0.5
-every decision of every run agreed with its comparator's input. The
-windowed means of runs G8 and K2 agree with the tight runs T3 within 0.02% FS
-at six of the nine corners and crossings and differ by 0.0316% FS at most,
-more than sixty times inside the row's
-2% FS (table and the reason for the spread in `doc/crossings.rst`).
+every decision of every run agreed with its comparator's input against one
+threshold. With the chopper, the windowed means of run G10 agree with the
+tight runs T4 exactly at tt and ff_cold, within 0.0158% FS at ss_cold and
+ff_hot, and differ by 0.0316% FS at ss_hot, more than sixty times inside the
+row's 2% FS. Before the chopper, runs G8 and K2 agreed with the tight runs T3
+within 0.02% FS at six of the nine corners and crossings and by 0.0316% FS
+at the other three (table and the reason for the spread in
+`doc/crossings.rst`). The crossings were not run tight with the chopper.
 
 CPU time, from the run folders of run G10 (the whole CI on a clean clone of
 commit 3035e42, 298.5 CPU-minutes by `/usr/bin/time`, 50.4 minutes on eight
