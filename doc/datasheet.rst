@@ -295,8 +295,8 @@ The sign-off corners are these:
 Results
 -------
 
-The figures below come from run G10, the whole CI on a clean clone (README,
-Runs), with the first integrator chopped in every row but dc_mean_plain. The
+The figures below come from runs G10 and G11, the whole CI on clean clones
+(README, Runs), with the first integrator chopped in every row but dc_mean_plain. The
 first thirteen rows are the specification's, and the clock, comparator and
 chopper rows are the project's own. A row judged at fewer corners shows
 n/a at the others, and each figure is in the unit of its limit. dc_mean gives
@@ -456,7 +456,7 @@ model of errors and noise with its parameters simulated at the same corner.
      - schematic
    * - chopper_offset
      - at most 0.1 % FS
-     - 0.00044
+     - 0.00039
      - n/a
      - n/a
      - n/a
@@ -465,7 +465,7 @@ model of errors and noise with its parameters simulated at the same corner.
    * - chopper_offset_mismatch
      - at most 0.1 % FS in 4 samples
      - n/a
-     - 0.0709
+     - 0.1262 (missed)
      - n/a
      - n/a
      - n/a
@@ -478,6 +478,11 @@ model of errors and noise with its parameters simulated at the same corner.
      - n/a
      - n/a
      - extraction
+
+The chopper rows come from run G11, which reads the chopper testbench from
+clock 16, and every other figure was the same in both runs.
+chopper_offset_mismatch misses its limit in sample 1 of 4 and stands in
+signoff/pending (Matching).
 
 Every binding row is met at every corner. Of the stretch rows, sndr_stretch
 is met at every corner since the first integrator is chopped, and input_noise
@@ -1358,13 +1363,14 @@ Matching
    * - first integrator offset, chopped (chopper_offset_mismatch)
      - ss_cold
      - 4
-     - 0.0044 to 0.0709 % FS, the largest in sample 1
-     - G10
+     - 0.0059 to 0.126 % FS, the largest in sample 1, which misses the
+       row's 0.1 % FS
+     - G11
    * - first integrator offset, plain (the same testbench, chop low)
      - ss_cold
      - 4
-     - 0.442 to 0.834 % FS
-     - G10
+     - 0.441 to 0.833 % FS
+     - G11
    * - comparator input offset
      - tt
      - 40
@@ -1417,7 +1423,10 @@ because their first decision after the start, taken on 0.03 mV as the output
 chopper closed for the first time, disagreed with the threshold that every
 later decision of the run follows. The aim of 0.05 % FS in every chopped
 sample is therefore not shown, and the chopper testbench gives the offset of
-the first integrator itself (table above). Every decision of the other runs agreed
+the first integrator itself (table above). There chopping leaves 0.0059 to
+0.126 % FS of the 0.44 to 0.83 % FS of plain mode, and the residual depends on
+the testbench's window and DAC pattern, so it is not a fixed offset (Design
+notes, Residual offset over mismatch). Every decision of the other runs agreed
 with its comparator's input against one threshold per sample, and those
 thresholds span -12.5 to +13.7 mV. The dc_mean rows are judged on nominal devices. The comparator's offset appears at y2, where both
 integrators shape it, and no row judges it. Its testbench ramps the input over

@@ -28,9 +28,11 @@ predicts the SNDR at each corner from block simulations at that corner, and
 
 ## Results
 
-The figures below come from run G10, the whole CI on a clean clone of commit
-3035e42 (README, Runs), with the first integrator chopped as in every row
-but dc_mean_plain. The OTA rows are judged on the extracted OTA (signoff's
+The figures below come from runs G10 and G11, the whole CI on clean clones of
+commits 3035e42 and 9ce33ca (README, Runs), with the first integrator chopped
+as in every row but dc_mean_plain. The two runs gave the same figure in every
+row but the chopper bench's, which G11 reads from clock 16 rather than clock 8,
+and the chopper rows below are G11's. The OTA rows are judged on the extracted OTA (signoff's
 table words every row "on the schematic" in this configuration, where only
 the OTA has a layout), the loop rows on transistors with the extracted OTA in
 both integrators and every other block on its schematic, the clock generator,
@@ -57,26 +59,30 @@ parameters simulated at each corner.
 | clock_nonoverlap | 3 to 20 ns | 5.09 (ff_cold) to 11.31 ns (ss_hot) | G10 | met at every corner |
 | comparator_hysteresis | at most 5 mV | 0.0031 to 0.0032 mV, read in 5 uV steps, so an upper bound | G10 | met at every corner |
 | chop_nonoverlap | 3 to 20 ns | 3.93 (ff_cold) to 6.49 ns (ss_cold), the shorter of the input and output choppers' | G10 | met at every corner |
-| chopper_offset | at most 0.1 % FS | 0.00044 % FS at tt | G10 | met |
-| chopper_offset_mismatch | at most 0.1 % FS | 0.0044 to 0.0709 % FS in 4 samples at ss_cold (plain: 0.442 to 0.834 % FS) | G10 | met |
+| chopper_offset | at most 0.1 % FS | 0.00039 % FS at tt | G11 | met |
+| chopper_offset_mismatch | at most 0.1 % FS | 0.126 % FS in sample 1 of 4 at ss_cold, 0.0059 to 0.0217 % FS in the others (plain: 0.44 to 0.83 % FS); 0.0044 to 0.0709 % FS from clock 8 in G10 | G11 | missed, pending |
 | dc_mean_plain | at most 2 % FS | 0 % FS at tt, xin = 0.5, chop low | G10 | met |
 
-The last four rows are the project's own for the chopper. The stuck chop
-divider (`tests/faults/chop_divider_stuck.patch`) is caught by
-chopper_offset_mismatch with 0.449 to 0.822 % FS in all four samples, and
-the Cs1 unit slip by sndr with -16.39 dB at every corner (run G10).
+The last four rows are the project's own for the chopper. In run G10 the
+stuck chop divider (`tests/faults/chop_divider_stuck.patch`) was caught by
+chopper_offset_mismatch with 0.449 to 0.822 % FS in all four samples. In run
+G11 the faulted copy read 0.449 to 0.820 % FS, but the row also misses without
+the fault, so signoff cannot judge the fault, and both stand in
+`signoff/pending`. G11 therefore ended `SIGNOFF FAIL vesdm2`, with that fault
+as its only failed item, and the pending row for it was added afterwards. The
+Cs1 unit slip is caught by sndr with -16.39 dB at every corner (G10 and G11).
 
 Every transistor row also held at the four crossings of the ranges (run K2,
 in `doc/crossings.rst`, where the model was not run), on the netlists before
 the chopper; the crossings were not run again. The matching figures come from
-runs G10, MM and MM3:
+runs G10, G11, MM and MM3:
 
 | Figure | Samples | Mean | Standard deviation | Range | Run |
 |---|---|---|---|---|---|
 | first OTA input offset, ss_cold | 40 | -0.03 mV | 2.31 mV | -4.49 to +4.06 mV | G10 |
 | first OTA swing_v, ss_cold | 40 | | | 0.778 to 0.904 V | G10 |
-| first-integrator offset, chopped (chopper bench), ss_cold | 4 | | | 0.0044 to 0.0709 % FS | G10 |
-| first-integrator offset, plain (chopper bench), ss_cold | 4 | | | 0.442 to 0.834 % FS | G10 |
+| first-integrator offset, chopped (chopper bench), ss_cold | 4 | | | 0.0059 to 0.126 % FS | G11 |
+| first-integrator offset, plain (chopper bench), ss_cold | 4 | | | 0.441 to 0.833 % FS | G11 |
 | comparator input offset, tt | 40 | 0.03 mV | 11.17 mV | -31.0 to +19.0 mV | MM |
 | first-integrator settling error, chopped, ss_cold | 5 | | | 0.0039 to 0.0080 % | MM3 |
 | loop offset, plain (windowed mean at xin = 0, chop low), ss_cold | 8 | -0.17 % FS | 0.38 % FS | -0.695 to +0.284 % FS | MM3 |
@@ -95,6 +101,8 @@ Runs:
 | G8 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit d739299 (the cheaper block benches and the loop's offset over mismatch): pytest 263 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3) and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 14 of 14, the Cs1 fault caught at every corner with -16.39 dB); exit 0, 28.0 minutes of wall time and 171.6 CPU-minutes (10,182 s user and 116 s system) | this machine, 2026-12-24, 8 cores, alone |
 | G9 | the same procedure as G8 on commit 3742a44 (documents alone changed since d739299): pytest 263 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, every row's figure as in G8 (the rows' figures of values.csv compared by reading); exit 0, 27.7 minutes of wall time and 168.7 CPU-minutes (10,006 s user and 114 s system) | this machine, 2026-12-24, 8 cores, alone |
 | G10 | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on commit 3035e42 (the chopped first integrator, its rows and fault, the chop network of ota_ac): pytest 279 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3) and `SIGNOFF PASS vesdm2: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 18 of 18, faults 2 of 2); exit 0, 50.4 minutes of wall time and 298.5 CPU-minutes (17,743 s user and 166 s system) | this machine, 2026-12-24, 8 cores, beside two signoff sim runs for part of it |
+| G11 | the same procedure as G10 on commit 9ce33ca (the chopper bench read from clock 16): pytest 285 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals`; `SIGNOFF FAIL vesdm2 (not signed off): 1 passed; failed: faults; open: spec`, spec 17 of 18 with chopper_offset_mismatch open and the stuck divider fault not judged; exit 1, 65.6 minutes of wall time and 295.0 CPU-minutes (17,548 s user and 155 s system) | this machine, 2026-12-24, 8 cores, beside the five runs of T4 |
+| F | `signoff run signoff/vesdm2.toml --only faults` on a clean clone of commit ca6c661, after `make setup` and `make layout`, with an empty HOME | this machine, 2026-12-24 |
 | K3 | `signoff sim sweeps/sweeps.toml clock_generator chopper ota_ac settling startup --corner ff_hot_low_supply,ff_cold_low_supply,ss_hot_low_rc,ff_cold_high_rc --samples 0 -j 7` on commit 3035e42 | this machine, 2026-12-24, beside run T4 |
 | T4 | the loop_dc decks of run G10 at xin = 0.5 at the five corners in plain ngspice with chgtol 1e-16, no bypass and a 2 ns ceiling, five at once | this machine, 2026-12-24 |
 | H1 to H20 | single benches while the chopper was built, `signoff sim signoff/vesdm2.toml BENCH --corner C` (with `--samples 4` for the chopper's samples) on the drafts between commits 6d88bb6 and 9ce33ca, and plain ngspice copies of their decks: H1 and H2 the chopper bench and loop_dc at tt with both choppers on one pair of phases; H3 and H4 the same with the output chopper on delayed phases (H4 466 CPU-s by `/usr/bin/time`); H5 and H6 the clock bench at the five corners with 40 and 50 um chop delays; H7 64-clock loop runs at tt with `rusage`, before and after the chopper; H8 ota_swing at ss_cold without mismatch; H9 the model bench at ff_hot; H10 and H12 the chopper bench before and after the half step; H11 the chopper bench with `tests/faults/chop_divider_stuck.patch` applied; H13 and H14 ota_ac with the chop network at the five corners; H15 one chopper sample at reltol 1e-5 and chgtol 1e-15; H16 ota_ac of `signoff/ota.toml` at ff_hot with `tests/faults/ncascode_length.patch` applied; H17 startup at ff_cold, agreement at ss_hot, settling at ss_cold and noise at tt; H18 the chopper deck of run K3 at ss_hot_low_rc over 60 clocks with y1 written out; H19 and H20 the chopper bench at tt and ss_cold with 4 samples each, reading from clock 16, with the alternating DAC (H19, commit 9ce33ca) and with the DAC in the idle pattern (H20, a draft) | this machine, 2026-12-24, 8 cores, up to eight runs at once |
@@ -136,6 +144,9 @@ best figure, and CI prints that list:
 - loop_offset_chopped: the chopped loop's offset over 8 mismatch samples at
   ss_cold, aimed at 0.05% FS, where one sample caught an idle-pattern slip
   (-1.72% FS) and two failed the threshold check at their first decision.
+- chopper_offset_mismatch: 0.126% FS in one of four samples at ss_cold
+  against 0.1% FS, and with it the stuck divider fault, which cannot be judged
+  while the row misses.
 - held_deck_probe_nodesets: ngspice rewrites the names of the probed
   integrator's split nets in the held decks' .nodeset lines and drops those
   seeds.
