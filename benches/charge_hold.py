@@ -260,6 +260,8 @@ def clocked_values(env):
         vectors.update(checked_nodes(integrator))
     names = list(vectors)
     lets = "\n".join(f"let {name} = {expression}" for name, expression in vectors.items())
+    saved = dict.fromkeys(re.findall(r"v\(([^)]+)\)", " ".join(vectors.values())))
+    saved.update(dict.fromkeys(held_nodes()))
     # bypass skips devices whose terminals did not move; ota_ac at tt read the same gain
     # and margins with it and without it (design notes, Cost of the loop run)
     text = (bench_sources()
@@ -267,6 +269,7 @@ def clocked_values(env):
             + "vclk clksrc 0 pulse({vdd} 0 499.5n 1n 1n 499n 1u)\n"
             + ".options method=gear reltol=1e-4 klu chgtol=1e-13 bypass=1\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            + f"save {' '.join(f'v({node})' for node in saved)}\n"
             + f"tran 20n {CLOCKED_STOP:.6g}\n{lets}\n"
             + f"wrdata clocked.txt {' '.join(names)}\n"
             + f"wrdata nodes.txt {' '.join(f'v({node})' for node in held_nodes())}\n.endc\n")

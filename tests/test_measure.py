@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import measure  # noqa: E402
+import loop_dc_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PERIOD = 1e-6
@@ -533,10 +534,10 @@ def test_swing_rejects():
 
 # post scripts
 
-def run_post(script, folder, **variables):
+def run_post(script, folder, *arguments, **variables):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env.update(SIGNOFF_DIR=str(folder), **variables)
-    return subprocess.run([sys.executable, f"scripts/{script}"], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, f"scripts/{script}", *arguments], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -605,6 +606,55 @@ def test_loop_dc_post_unparsed_line(tmp_path):
     result = run_post("loop_dc_post.py", tmp_path, SIGNOFF_VDD="1.8", SIGNOFF_XIN="0")
     assert result.returncode != 0
     assert "not a number" in result.stderr
+
+
+RUN_DECK = """* run at tt, 1.8 V, 27 C
+.param mismatch_factor=1
+.include /kit/models_fet.spice
+.option seed=1 reltol=1e-3
+.temp 27
+.param vdd=1.8
+.include cells.spice
+.param chop=1
+.end
+"""
+
+
+def test_loop_dc_post_run_header(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN_DECK)
+    header = loop_dc_post.run_header(tmp_path)
+    assert header.read_text().splitlines() == [
+        ".param mismatch_factor=1", ".include /kit/models_fet.spice",
+        ".option seed=1 reltol=1e-3", ".temp 27", ".param vdd=1.8"]
+
+
+@pytest.mark.parametrize("deck, message", [
+    (None, "cannot read"),
+    (RUN_DECK.replace(".include cells.spice\n", ""), "no .include cells.spice"),
+    (RUN_DECK.replace(".temp 27\n", ""), "no .temp"),
+])
+def test_loop_dc_post_run_header_fails(tmp_path, deck, message):
+    if deck:
+        (tmp_path / "run.sp").write_text(deck)
+    with pytest.raises(measure.MeasureError, match=message):
+        loop_dc_post.run_header(tmp_path)
+
+
+def test_loop_dc_post_agreement_elsewhere(tmp_path):
+    # the model runs at its own input alone
+    result = run_post("loop_dc_post.py", with_case(tmp_path, "loop.txt", "loop.txt"),
+                      "--agreement-at", "0.5", SIGNOFF_VDD="1.8", SIGNOFF_XIN="0.4")
+    assert result.returncode == 0, result.stderr
+    assert "difference_pct" not in printed(result)
+
+
+def test_loop_dc_post_agreement_without_deck_fails(tmp_path):
+    result = run_post("loop_dc_post.py", with_case(tmp_path, "loop.txt", "loop.txt"),
+                      "--agreement-at", "0.4", SIGNOFF_VDD="1.8", SIGNOFF_XIN="0.4",
+                      SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    assert result.returncode != 0
+    assert "run.sp" in result.stderr
+    assert "difference_pct" not in result.stdout
 
 
 def test_ota_swing_post(tmp_path):
