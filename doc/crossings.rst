@@ -149,7 +149,7 @@ B
    the loop deck of commit f18cb25 in plain ngspice at the five corners,
    xin = 0.5, eight runs at once (604 to 681 CPU-s each).
 T
-   the tight loop run at tt and ff_cold (README, Runs).
+   the tight loop run at tt and ff_cold (Runs).
 N
    the loop deck of commit f18cb25 without bypass in plain ngspice at
    ff_hot_low_supply, xin = 0.5 (801 CPU-s, beside nine other runs).

@@ -296,7 +296,7 @@ Results
 -------
 
 The figures below come from runs G10 and G11, the whole CI on clean clones
-(README, Runs), with the first integrator chopped in every row but dc_mean_plain. The
+(Runs), with the first integrator chopped in every row but dc_mean_plain. The
 first thirteen rows are the specification's, and the clock, comparator and
 chopper rows are the project's own. A row judged at fewer corners shows
 n/a at the others, and each figure is in the unit of its limit. dc_mean gives

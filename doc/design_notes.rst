@@ -395,6 +395,43 @@ Cheaper block benches
    (83.536 to 83.469 dB at ss_cold, 79.587 to 79.545 dB at ff_hot), with
    every other printed block figure as listed above.
 
+CI past two cores' time
+   With the chopper CI took 298.5 CPU-minutes (run G10), about 150 minutes
+   on two cores against CI's 120. Much of it repeated simulations. The
+   agreement bench ran the loop at xin = 0.5 again beside loop_dc's own run,
+   the Cs1 fault reran the model bench at all five corners, and the ota
+   configuration reran the whole loop's held decks.
+
+   - The agreement comes from loop_dc's own run at xin = 0.5. Its post
+     script simulates the model's parameters at the run's corner through
+     the model bench's code and prints the model's mean beside the
+     transistors' (0 % FS at tt, 186 CPU-s after the 382 of the loop, run
+     B0).
+   - The Cs1 fault is aimed at sndr_typical, the model's sndr at tt alone,
+     which reruns one model run rather than five.
+   - The ota configuration reads the OTA's gain from its own clocked
+     integrator (``benches/ota_alone.py``) rather than from the whole
+     loop. At the five corners it read 67.09, 66.64, 66.34, 67.22 and
+     67.25 dB against ota_ac's 67.07, 66.64, 66.27, 67.23 and 67.28 dB, in
+     24 to 27 CPU-s against 66 to 88, and 54.8 to 58.2 dB under the
+     n-cascode fault (run O1). Its 20 clocks start from an operating point
+     of the same deck, because from power-up the OTA stayed saturated for
+     about 8 clocks at ss_hot.
+   - The held decks' clocked run saves only the nets it reads, which took
+     it from 65 to 54 CPU-s at tt with every level the same (run A1).
+
+   Not kept: a cheaper swing walk. Fewer PWL points with a 50 ns ceiling
+   took the 40 samples from 1223 to 939 CPU-s and 4 settle clocks instead
+   of 12 to 871, but each moved gain_db by up to 0.2 dB and swing_v by up
+   to 18 and 55 mV in some samples (run W1). The moves come from the chop
+   divider flipping inside the walk's long steps, which any change of the
+   steps reshuffles (signoff/pending, chop_divider_flips_swing). The loop
+   run was left as it is. A 48-clock run at tt takes 4.6 Newton iterations
+   a time point with 17% of its points rejected, and spends 66% of its time
+   loading the matrix and 21% factoring it. itl4 = 20 and 40 gave the same
+   iterations, points and rejections to the count, and maxord = 3 0.6% more
+   iterations (run A2).
+
 OTA noise and margin
 --------------------
 

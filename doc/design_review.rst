@@ -284,7 +284,7 @@ numbered within this review.
      - The loop target builds the layout first, and the README says what
        each command builds.
      - ``make loop`` and ``make test`` on a fresh clone with an empty HOME
-       (README, Runs).
+       (Runs).
    * - 9
      - The ideal loop's known SQNR was the plan's 98.9 dB, computed with
        another window, while the model's equations give 99.12 dB with its

@@ -165,7 +165,7 @@ matplotlib with the pyparsing it calls, and pytest, at the versions in
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: builds `build/venv` and the OTA's extraction first (as `make layout`), then runs the whole loop at tt for 256 clocks with a DC input of 0.5 FS and prints the windowed bitstream mean, its error and the supply power |
+| `make loop` | the main job: builds `build/venv` and the OTA's extraction first (as `make layout`), then runs the whole loop at tt for 256 clocks with a DC input of 0.5 FS and prints the windowed bitstream mean, its error and the supply power, and the model's mean beside it |
 | `make test` | builds `build/venv` first, then runs the tests of the measurement code and the model |
 | `make layout` | draws the OTA into `build/gds/ota.gds`, extracts it and merges its fingers into `build/extracted/ota_merged.spice` |
 | `make signoff` | the whole sign-off of both configurations, as CI does in `.ci/run` |
@@ -241,11 +241,12 @@ the modulator stays schematic, with its estimated wire loads.
 
 | Bench | File | Figures |
 |---|---|---|
-| loop_dc | `benches/loop_dc.sp`, `scripts/loop_dc_post.py` | error_pct, mean, power_uw, decision_threshold_mv |
-| ota_ac | `benches/ota_ac.py` | gain_db, pm_diff_deg, pm_cm_deg, op_error_mv, and for each network its gain, margins, differential crossover, operating-point error and logic rail distance; for the first OTA's chop network its common-mode margin and crossover alone |
+| loop_dc | `benches/loop_dc.sp`, `scripts/loop_dc_post.py` | error_pct, mean, power_uw, decision_threshold_mv; at xin = 0.5 also model_mean and difference_pct, the model's windowed mean with its parameters simulated at the run's corner |
+| ota_ac (models configuration) | `benches/ota_ac.py` | gain_db, pm_diff_deg, pm_cm_deg, op_error_mv, and for each network its gain, margins, differential crossover, operating-point error and logic rail distance; for the first OTA's chop network its common-mode margin and crossover alone |
 | settling | `benches/settling.py` | error_pct, the worst of two inward steps and two outward steps to 1.37 FS, and each step's own |
 | ota_swing | `benches/ota_swing.py` | gain_db, swing_v, offset_mv |
 | startup | `benches/startup.sp`, `scripts/startup_post.py` | start_us |
+| ota_ac (ota configuration) | `benches/ota_alone.py` | gain_db, the lower of the first OTA's gains in phi1 and phi2 in its own clocked integrator, with each phase's operating-point error, logic rail distance, drift over the last clocks and y1 |
 | noise | `benches/noise.py` | vn_1k_nv, white_nv, flicker_k, bandwidth_hz (estimates from .noise) |
 | loop_plain | `benches/loop_plain.sp`, `scripts/loop_dc_post.py` | the loop_dc figures with chop low (plain mode) |
 | chopper | `benches/chopper.sp` | offset_pct, the first integrator's offset referred to the input from the drift of y1 over each pair of clocks, chopped, and plain_pct with chop low, each also signed |
@@ -254,7 +255,6 @@ the modulator stays schematic, with its estimated wire loads.
 | comparator_offset | `benches/comparator_offset.sp` (in `sweeps/sweeps.toml`), around the same fixture | offset_mv over a +-40 mV ramp, for mismatch samples |
 | loop_offset, loop_offset_plain | `benches/loop_dc.sp`, `benches/loop_plain.sp` (in `sweeps/sweeps.toml`) | the loop_dc figures at ss_cold, xin = 0, chopped and plain, for the same mismatch samples |
 | model | `benches/model_sndr.py` | sndr_db, and sndr_plain_db with chop low, the in-band noise shares share_white_pct, share_flicker_pct and share_ktc_pct in both modes (the plain ones as share_*_plain_pct), sequence_1k_nv, and every parameter of the model with the block figures behind it |
-| agreement | `benches/agreement.py` | difference_pct, transistor_mean and model_mean at xin = 0.5 |
 
 The integrating capacitors, the CMFB sense capacitors and the OTA inputs hold
 their level by charge alone. ota_ac and noise therefore clock the loop first
@@ -281,8 +281,18 @@ threshold it found. ota_swing reads the first OTA's own inputs and outputs,
 inside the choppers, and prints its input-referred offset, the differential
 input at zero output. The chopper bench clocks the first integrator with its
 input at zero and the DAC alternating, so that y1 gains only the offset over
-each pair of clocks, and reads that drift chopped and then with chop low. `signoff/ota.toml` judges the drawn OTA alone, and its ota_ac takes
-the rest of the modulator from the schematics as the OTA's test fixture.
+each pair of clocks, and reads that drift chopped and then with chop low.
+
+`signoff/ota.toml` judges the drawn OTA alone. Its ota_ac row runs
+`benches/ota_alone.py`, which clocks the first integrator on its own
+testbench for 20 clocks (the real clock generator, chop divider and DAC
+control, Ci in feedback and the second stage's sampling network as load,
+with y1 left one DAC step from zero) and holds it in phi1 and in phi2 as
+ota_ac does. It fails its run where the held levels still move by more than
+1 mV over the last two clocks, where y1 misses its step by more than 20 mV,
+or where the choppers do not swap once a clock. The rest of the integrator
+comes from the schematics as the OTA's test fixture. The models
+configuration's ota_ac holds the whole loop and both OTAs.
 
 ## Model
 
@@ -307,9 +317,10 @@ predicts the SNDR of a -6 dBFS sine in bin 32 (488.3 Hz) of a 65536-point FFT
 under a periodic Hann window, with the signal and noise powers averaged over
 four noise seeds. Where the swing walk stops short of the OTA's limit (at
 ff_cold), its end stands for swing_v as a lower bound and the bench prints
-swing_bounded = 1. The agreement bench runs the loop deck at xin = 0.5 and
-the model with its parameters at the same corner, both over the loop
-measurement's window. `python3 -m model BENCH=FILE ... --temperature C` runs
+swing_bounded = 1. The loop_dc run at xin = 0.5 then simulates the same
+parameters at its own corner through the model bench's code, runs the model
+at that input and prints its windowed mean beside the transistors', both over
+the loop measurement's window, so that no run repeats the loop at xin = 0.5. `python3 -m model BENCH=FILE ... --temperature C` runs
 the model on saved print-outs.
 
 ## Simulation settings and CPU time
