@@ -548,10 +548,13 @@ of 0.5 FS) in the bin nearest 490 Hz of a 65536-point FFT, which is bin 32
 bin 32 and one bin on each side, and the noise is every bin from bin 2 to bin
 128 (1953 Hz) that is not signal. The signal and noise powers are averaged
 over four noise seeds. The agreement row compares the windowed mean of the
-loop on transistors at xin = 0.5 with the model's over the same window, with
-the model's parameters from the same corner.
+loop on transistors at xin = 0.5 with the model's over the same window. The
+loop_dc run at that input simulates the model's parameters at its own corner
+through the model bench's code and prints both means.
 
-The parameters and figures of run G10 (model and agreement benches):
+The parameters and figures of run G10 (the model bench, and the agreement
+bench that loop_dc's run at xin = 0.5 has since replaced with the same
+simulations):
 
 .. list-table::
    :header-rows: 1

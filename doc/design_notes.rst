@@ -432,6 +432,13 @@ CI past two cores' time
    iterations, points and rejections to the count, and maxord = 3 0.6% more
    iterations (run A2).
 
+   The whole CI then took 179.5 CPU-minutes and 95.0 minutes pinned to two
+   cores (run G12) against 298.5 CPU-minutes on eight cores before (run
+   G10), with every row's figure as before. A loop run took 332 to 405 CPU-s
+   beside one other run, still over the 300 budgeted for it, and the loop
+   runs take 98 of the 179.5 CPU-minutes. The figure stands in
+   signoff/pending as cpu_budget.
+
 OTA noise and margin
 --------------------
 

@@ -405,3 +405,37 @@ held:
      - minor
      - The step is read from the plain run.
      - Chopper bench.
+
+Review of the chopped first integrator after landing
+----------------------------------------------------
+
+The landed chopper was reviewed from a CI run on a clean clone and the run
+folders of its benches. The finding below concerns the cost of CI and is
+mended; the chopper's own findings are mended with its repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - CI took 295.3 CPU-minutes (298.5 in run G10), about 150 minutes on
+       two cores against CI's 120. The fifteen loop_dc runs took about 113
+       CPU-minutes and the agreement bench 62, of which about 38 repeated
+       loop_dc's own run at xin = 0.5 and the rest the model bench's block
+       simulations. The Cs1 fault reran the model bench at every corner
+       and the ota configuration reran the whole loop's held decks.
+     - serious
+     - model_agreement is taken from loop_dc's run at xin = 0.5, which
+       simulates the model's parameters at its corner and prints the
+       model's mean beside the transistors'. The Cs1 fault is aimed at
+       sndr_typical at tt alone. The ota configuration reads the gain from
+       the OTA's own clocked integrator, and the held decks' clocked run
+       saves only the nets it reads.
+     - Run G12, 179.5 CPU-minutes and 95.0 minutes pinned to two cores with
+       every row's figure as in G10 (README, Results and CPU table);
+       cpu_budget in signoff/pending for the 160 aimed at.

@@ -290,6 +290,29 @@ W1
    1e-15, no bypass) (this machine, 2026-12-25, up to three at once, beside
    run O1).
 
+L1
+   ``git clone`` of commit 5bca5ec, then ``HOME=$(mktemp -d) taskset -c 2-7
+   /usr/bin/time -v make loop`` in it: the venv, the OTA's layout and
+   extraction, and the loop at tt, xin = 0.5, which printed error_pct = 0,
+   power_uw = 188.3, model_mean = 0.5 and difference_pct = 0; exit 0,
+   10.4 minutes and 619 CPU-s (this machine, 2026-12-25, beside run G12 on
+   the other two cores).
+
+G12
+   ``git clone . ../ci-g12 && cd ../ci-g12 && HOME=$(mktemp -d) CI=true
+   taskset -c 0,1 /usr/bin/time -v bash .ci/run`` on commit 5bca5ec (the
+   agreement from loop_dc's run at xin = 0.5, the Cs1 fault on
+   sndr_typical, the OTA-alone bench of the ota configuration, the clocked
+   run's saved nets), with the shared folder beside it: pytest 297 passed;
+   ``SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals``
+   (faults 3 of 3); ``SIGNOFF OPEN vesdm2 (not signed off): 1 passed; open:
+   spec, faults`` (spec 18 of 19 with chopper_offset_mismatch open, the Cs1
+   fault caught with -16.39 dB at tt and the stuck divider not judged, both
+   open items pending); every row's figure as in G10; exit 0, 95.0 minutes
+   of wall time and 179.5 CPU-minutes (10,677 s user and 92 s system) (this
+   machine, 2026-12-25, pinned to two of its eight cores, with run L1 on
+   other cores for its first 11 minutes).
+
 Figures of run X4
 -----------------
 
