@@ -439,6 +439,17 @@ def op_error_mv(log, values, integrator):
     return worst
 
 
+
+def held_op_figures(log, values, integrator, state, vdd, network):
+    """op_error_mv and logic_rail_mv of a held deck, failing the run past OP_LIMIT_MV."""
+    figures = {"op_error_mv": op_error_mv(log, values, integrator),
+               "logic_rail_mv": logic_rail_mv(log, state, vdd)}
+    if figures["op_error_mv"] > OP_LIMIT_MV:
+        print(f"op_error_mv = {figures['op_error_mv']:.3f}")
+        raise SystemExit(f"the held operating point of {network} is "
+                         f"{figures['op_error_mv']:.2f} mV from the clocked one")
+    return figures
+
 LOGIC_NETS = {"bit": "bit", "bitb": "xdut.bitb", "dp": "xdut.dp", "dpb": "xdut.dpb",
               "dn": "xdut.dn", "dnb": "xdut.dnb"}
 LOGIC_NETS.update({name: f"xdut.{name}" for clock in SWITCH_CLOCKS for name in (clock, f"{clock}b")})

@@ -91,12 +91,7 @@ def held_network(env, values, integrator, state, margins=True):
     deck = analysis(integrator, loops).replace("{state}", state)
     text = hold.held_deck(integrator, state, values, deck)
     log = stimulus.run(folder, network, text)
-    figures = {"op_error_mv": hold.op_error_mv(log, values[state], integrator),
-               "logic_rail_mv": hold.logic_rail_mv(log, state, env["vdd"])}
-    if figures["op_error_mv"] > hold.OP_LIMIT_MV:
-        print(f"op_error_mv = {figures['op_error_mv']:.3f}")
-        raise SystemExit(f"the held operating point of {network} is "
-                         f"{figures['op_error_mv']:.2f} mV from the clocked one")
+    figures = hold.held_op_figures(log, values[state], integrator, state, env["vdd"], network)
     if state in COMMON_ONLY:
         freq, loop, _ = loop_gain(folder, network, "common")
         above = freq >= CM_FROM

@@ -279,12 +279,7 @@ def held_phase(env, values, state):
             + probe_sources()
             + analysis(state))
     log = stimulus.run(folder, f"held_{state}", text)
-    figures = {"op_error_mv": hold.op_error_mv(log, values[state], INTEGRATOR),
-               "logic_rail_mv": hold.logic_rail_mv(log, state, env["vdd"])}
-    if figures["op_error_mv"] > hold.OP_LIMIT_MV:
-        print(f"op_error_mv = {figures['op_error_mv']:.3f}")
-        raise SystemExit(f"the held operating point of {state} is "
-                         f"{figures['op_error_mv']:.2f} mV from the clocked one")
+    figures = hold.held_op_figures(log, values[state], INTEGRATOR, state, env["vdd"], state)
     try:
         freq, (gain,) = measure.read_wrdata(Path(folder) / f"{state}_gain.txt", ["gain"])
         figures["gain_db"] = measure.dc_gain_db(freq, gain, at=100.0)
