@@ -68,6 +68,17 @@ CM offset of the output
    kept, which leave 0.942 V at ff_cold and 0.915 V at tt at the end of the
    start-up runs.
 
+npc short of the switch gate contacts
+   The n halves of the CMFB switches have 0.15 um gates, and their npc was
+   drawn 0.1 um past the outer gate edges. That left 0.09 um of npc beside
+   their poly contacts, against 0.1 um in licon.15. Neither deck of the
+   sign-off saw it (the kit's KLayout deck checks npc only inside areaid:core,
+   and Magic ignores npc on input), and a KLayout run of the rule found eight
+   markers in the switch row. The npc of each island now reaches 0.1 um past
+   its outer gate contacts. `layout/ota.py` refuses to write a layout in
+   which a poly contact lacks that margin. The extraction came out byte for
+   byte the same, so no simulated figure moved.
+
 Clocks and comparator
 ---------------------
 

@@ -129,6 +129,25 @@ class Layout:
                             found.append((layer, a, b))
         return found
 
+    def bare_gate_contacts(self, margin=0.1):
+        """Poly contacts that npc does not enclose by margin on every side (licon.15)."""
+        def boxes(*layers):
+            return [s for s in self.shapes if s[0] in layers]
+
+        def overlaps(a, b):
+            return a[1] < b[3] and b[1] < a[3] and a[2] < b[4] and b[2] < a[4]
+
+        poly, active, npc = boxes("poly"), boxes("diff", "tap"), boxes("npc")
+        found = []
+        for cut in boxes("licon"):
+            if not any(overlaps(cut, p) for p in poly) or any(overlaps(cut, a) for a in active):
+                continue
+            grown = (None, cut[1] - margin, cut[2] - margin, cut[3] + margin, cut[4] + margin)
+            cover = [gdstk.rectangle(n[1:3], n[3:5]) for n in npc if overlaps(grown, n)]
+            if gdstk.boolean(gdstk.rectangle(grown[1:3], grown[3:5]), cover, "not", precision=1e-4):
+                found.append(cut)
+        return found
+
     def write(self, path):
         library = gdstk.Library("ota", unit=1e-6, precision=1e-9)
         cell = library.new_cell("ota")
@@ -219,7 +238,9 @@ def draw_island(frame, x, island, tie=None):
             for y in mcons:
                 frame.cut("mcon", centre, y, 0.17)
             sources.append(Terminal(centre, net, *sorted((frame.y(mcons[0] - 0.145), frame.y(mcons[-1] + 0.145)))))
-    frame.box("npc", x + contact - 0.1, w + 0.2, x + island.width - contact + 0.1, w + 0.57)
+    # npc 0.1 um past every gate contact (licon.15), which the kit's klayout deck does not check
+    reach = max(0.1, 0.185 - l / 2)
+    frame.box("npc", x + contact - reach, w + 0.2, x + island.width - contact + reach, w + 0.57)
     if tie:
         frame.box("li", x, w + PAD[0], x + island.width, w + PAD[1], tie)
     for i, net in enumerate(island.gates):
@@ -696,6 +717,10 @@ def main():
         for layer, a, b in problems[:20]:
             print(f"{layer}: {a[5]} at {a[1:5]} against {b[5]} at {b[1:5]}", file=sys.stderr)
         sys.exit(f"{len(problems)} pairs of nets touch or sit too close")
+    if bare := layout.bare_gate_contacts():
+        for cut in bare[:20]:
+            print(f"npc under 0.1 um around the poly contact at {cut[1:5]}", file=sys.stderr)
+        sys.exit(f"{len(bare)} poly contacts lack npc enclosure")
     layout.write(Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds"))
 
 

@@ -172,7 +172,7 @@ matplotlib with the pyparsing it calls, and pytest, at the versions in
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: builds `build/venv` and the OTA's extraction first (as `make layout`), then runs the whole loop at tt for 256 clocks with a DC input of 0.5 FS and prints the windowed bitstream mean, its error and the supply power, and the model's mean beside it |
-| `make test` | builds `build/venv` first, then runs the tests of the measurement code and the model |
+| `make test` | builds `build/venv` first, then runs the tests of the measurement code, the model and the layout's own rule check |
 | `make layout` | draws the OTA into `build/gds/ota.gds`, extracts it and merges its fingers into `build/extracted/ota_merged.spice` |
 | `make signoff` | the whole sign-off of both configurations, as CI does in `.ci/run` |
 | `make crossings` | the block benches and the loop at the crossings of the ranges, outside CI |
@@ -227,6 +227,12 @@ nets that set the margins, from `build/extracted/ota.spice`:
 | mirrora, mirrorb | 44.6, 44.5 |
 | outp, outn | 65.8, 62.0 |
 | cmc | 50.9 |
+
+Neither DRC deck checks the npc around poly contacts outside core areas
+(licon.15, 0.1 um), because the kit's KLayout deck has that rule only inside
+areaid:core (licon.6) and Magic ignores npc on input. `layout/ota.py`
+therefore checks every poly contact for it and writes no GDS where one falls
+short, and `tests/test_layout.py` runs that check on the drawn cell.
 
 Three planted faults are caught in `signoff/ota.toml`. The lvs check of the
 drawn OTA catches one input finger drawn with the other device's unit
