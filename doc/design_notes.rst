@@ -74,7 +74,7 @@ npc short of the switch gate contacts
    their poly contacts, against 0.1 um in licon.15. Neither deck of the
    sign-off saw it (the kit's KLayout deck checks npc only inside areaid:core,
    and Magic ignores npc on input), and a KLayout run of the rule found eight
-   markers in the switch row. The npc of each island now reaches 0.1 um past
+   markers in the switch row (run R1). The npc of each island now reaches 0.1 um past
    its outer gate contacts. `layout/ota.py` refuses to write a layout in
    which a poly contact lacks that margin. The extraction came out byte for
    byte the same, so no simulated figure moved.

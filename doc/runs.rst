@@ -313,6 +313,40 @@ G12
    machine, 2026-12-25, pinned to two of its eight cores, with run L1 on
    other cores for its first 11 minutes).
 
+R1
+   a KLayout script of licon.15 in ``klayout.db``: licon on poly and off
+   diffusion and tap, checked for npc enclosing it by 0.1 um (euclidian),
+   with npc.1 and npc.2 beside it. On ``build/gds/ota.gds`` of commit
+   ec66597 it gave 8 markers, each 0.09 um wide, at y = -125.20 to -124.95
+   um in the switch row; on that of commit a0e75f7 and on run G13's it gave
+   none, and no npc.1 or npc.2 marker on either (this machine, 2026-12-26).
+
+G13
+   ``git clone . ../ci-g13 && cd ../ci-g13 && HOME=$(mktemp -d) CI=true
+   taskset -c 0,1 /usr/bin/time -v bash .ci/run`` on commit a0e75f7 (npc
+   0.1 um past every poly contact of the drawn OTA), with the shared folder
+   beside it: pytest 307 passed; ``SIGNOFF PASS ota: 6 passed; not
+   applicable: lef, rebuilt, goals`` (faults 3 of 3); ``SIGNOFF OPEN vesdm2
+   (not signed off): 1 passed; open: spec, faults`` (spec 18 of 19 with
+   chopper_offset_mismatch open at 0.126% FS, the stuck divider not judged,
+   both pending); every row's figure as in G12; exit 0, 127.8 minutes of
+   wall time and 242.6 CPU-minutes (14,434 s user and 119 s system), with
+   loop_dc runs of 415 to 675 s from the first to the last file of the
+   loop (this machine, 2026-12-26, pinned to two of its eight cores, alone
+   but for run R1 on its GDS).
+
+L2
+   ``git clone`` of commit a0e75f7, then ``HOME=$(mktemp -d) taskset -c 0,1
+   /usr/bin/time -v make loop`` in it: error_pct = 0, power_uw = 188.3,
+   model_mean = 0.5 and difference_pct = 0; exit 0, 10.1 minutes and 607
+   CPU-s (this machine, 2026-12-26, alone, after run G13).
+
+S1
+   the comparator deck of run G13's loop_dc folder at ff_cold, xin = 0.5,
+   in plain ngspice: 28.7 CPU-s alone on core 0, 25.1 and 26.0 CPU-s as two
+   copies at once on cores 0 and 1, and 26.1 and 26.9 CPU-s on cores 0 and
+   4 (this machine, 2026-12-26, after run L2).
+
 Figures of run X4
 -----------------
 

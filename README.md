@@ -124,6 +124,8 @@ of the project.
 
 | Run | What was run | Where |
 |---|---|---|
+| G13 | `git clone . ../ci-g13 && cd ../ci-g13 && HOME=$(mktemp -d) CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit a0e75f7, with the shared folder beside it: pytest 307 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3); `SIGNOFF OPEN vesdm2 (not signed off): 1 passed; open: spec, faults`, every row's figure as in G12; exit 0, 127.8 minutes of wall time and 242.6 CPU-minutes (14,434 s user and 119 s system) | this machine, 2026-12-26, pinned to two of its eight cores |
+| R1, L2, S1 | the KLayout run of licon.15 on the drawn OTA before and after commit a0e75f7, `make loop` alone on that commit, and one comparator deck alone and in pairs (doc/runs.rst) | this machine, 2026-12-26 |
 | G12 | `git clone . ../ci-g12 && cd ../ci-g12 && HOME=$(mktemp -d) CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run` on commit 5bca5ec, with the shared folder beside it: pytest 297 passed; `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals` (faults 3 of 3); `SIGNOFF OPEN vesdm2 (not signed off): 1 passed; open: spec, faults` (spec 18 of 19 with chopper_offset_mismatch open, faults 1 of 2 with the stuck divider not judged, both pending); exit 0, 95.0 minutes of wall time and 179.5 CPU-minutes (10,677 s user and 92 s system) | this machine, 2026-12-25, pinned to two of its eight cores, with `make loop` (run L1) on the other cores for its first 11 minutes |
 | G10 | the same procedure without taskset on commit 3035e42: `SIGNOFF PASS` on both configurations, spec 18 of 18 and both faults of vesdm2 caught; 50.4 minutes and 298.5 CPU-minutes | this machine, 2026-12-24, 8 cores |
 | L1 | `make loop` on a clean clone of commit 5bca5ec with an empty HOME | this machine, 2026-12-25, beside G12 |
@@ -138,7 +140,8 @@ figure, its best value, and CI prints that list:
 - cpu_budget: the whole CI took 179.5 CPU-minutes and 95.0 minutes on two
   cores in run G12, within CI's 120 minutes and the 200 CPU-minutes set for
   it, but over the 160 aimed at, and a loop run takes up to 405 CPU-s
-  against 300.
+  against 300. Run G13, with the same decks and figures, took 242.6
+  CPU-minutes and 127.8 minutes, over both bounds, for a reason not found.
 - loop_settings_tight: the chopped loop deck's agreement with a tight run,
   0.0316% FS at ss_hot against 0.02% FS (runs G10 and T4).
 - loop_offset_chopped: the chopped loop's offset over 8 mismatch samples at
@@ -408,6 +411,14 @@ on two cores with 25 to spare, and the 200 CPU-minutes set for CI, but not
 the 160 aimed at, and a loop run takes 332 to 405 CPU-s against the 300
 budgeted for it. The attempts are in `doc/design_notes.rst` (CI past two
 cores' time), and the figure stands in `signoff/pending` as cpu_budget.
+
+Run G13, on commit a0e75f7 with the same decks, the same extraction and
+every row's figure as in G12, took 242.6 CPU-minutes and 127.8 minutes on
+the same two cores, over the 200 CPU-minutes and over CI's 120 minutes. Its
+loop runs took 415 to 675 s. `make loop` alone then took 607 CPU-s against
+619 in run L1 (run L2), and a comparator deck took 25 to 29 CPU-s alone,
+beside a second on the other pinned core and beside one on a far core (run
+S1). The rise was traced neither to the change nor to the pinning.
 
 ## Documents
 
